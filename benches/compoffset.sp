@@ -1,0 +1,21 @@
+* compoffset: input offset of one weavosc_comp at V_TH = 0.20 V
+* VBP from a unit PMOS diode (W=3u L=2u) fed by an ideal 2 uA sink, as the
+* mirror bank sets it. INP swept slowly (DC) up through INN; offset_mv is the
+* INP at which OUT crosses VDD/2, minus INN, signed, in mV.
+.param vdd=1.2
+.param vinn=0.2
+VDD vdd 0 {vdd}
+XMB vbp vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1
+IB vbp 0 2u
+VINN inn 0 {vinn}
+VINP inp 0 {vinn}
+XC vdd 0 inp inn out vbp weavosc_comp
+.save v(out) v(inp) v(inn) v(vdd)
+.control
+dc vinp 0.15 0.25 0.05m
+let half = v(vdd)[0]/2
+meas dc inp_sw find v(inp) when v(out)=$&half cross=1
+let offset_mv = (inp_sw - v(inn)[0])*1000
+print offset_mv
+.endc
+.end

@@ -1,0 +1,44 @@
+weavosc lockup_mid: the whole macro from a mid-rail latch (DR-7)
+* Both latch nodes start at VDD/2 with the supply up (the operating point is
+* solved with them held there, then released): the latch must fall to one side
+* by itself and the oscillator must start. From 5 us on, each of four
+* whole periods is compared with the final frequency (eight whole periods from 7.2 us of the
+* 9 us run). Prints mid_settle_error_pct.
+.include spice/weavosc.spice
+.param code=64
+
+VDD vdd 0 {vdd}
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+CL clk 0 50f
+Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vt5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vt6 t6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+.ic v(xdut.xlat.q)={vdd/2} v(xdut.xlat.qb)={vdd/2}
+
+.tran 0.1n 9u 0 1n
+.save v(clk) v(vdd)
+
+.control
+run
+let vhalf = 0.5*v(vdd)[0]
+meas tran s_r1 when v(clk)=$&vhalf rise=1 td=5u
+meas tran s_r2 when v(clk)=$&vhalf rise=2 td=5u
+meas tran s_r3 when v(clk)=$&vhalf rise=3 td=5u
+meas tran s_r4 when v(clk)=$&vhalf rise=4 td=5u
+meas tran s_r5 when v(clk)=$&vhalf rise=5 td=5u
+meas tran e_r1 when v(clk)=$&vhalf rise=1 td=7.2u
+meas tran e_r9 when v(clk)=$&vhalf rise=9 td=7.2u
+let f_final = 8/(e_r9 - e_r1)
+let e1 = abs(1/(s_r2 - s_r1)/f_final - 1)
+let e2 = abs(1/(s_r3 - s_r2)/f_final - 1)
+let e3 = abs(1/(s_r4 - s_r3)/f_final - 1)
+let e4 = abs(1/(s_r5 - s_r4)/f_final - 1)
+compose errs values $&e1 $&e2 $&e3 $&e4
+let mid_settle_error_pct = 100*vecmax(errs)
+echo "mid_settle_error_pct = $&mid_settle_error_pct"
+.endc
+.end

@@ -1,0 +1,63 @@
+* startstate: weavosc_ref start-up from a zero-current state, a 1 ms supply ramp and a supply dip
+* Three independent copies in one transient (no shared node but ground):
+*  XA: supply held at {vdd}; zero-current initial state forced by .ic on its internal nodes
+*      (VGN, VNC and the start-up nodes X, XN at 0 V, VGP and VPC at VDD): prints iref_held_ua
+*      (mean over 40..50 us) and iref_held_start_us (time to 90% of it).
+*  XB: supply ramped linearly from 0 to {vdd} in 1 ms, then held: prints iref_ramp_ua (mean over
+*      the last 10 us, 1.04..1.05 ms).
+*  XC: supply held, from its operating point; dips to 0.4 V (100 ns edges) for 2 us at 20 us:
+*      prints iref_pre_dip_ua (mean over 15..20 us) and iref_dip_ua (mean over 90..100 us).
+* Under --samples each copy is its own mismatch draw, so XA, XB and XC read different I_REF.
+* (d) startup_off_pct = 100 * (I_D(MS3) + I_D(MS4) + I_D(MS7) + I_D(MS8)) / I_REF at XA's DC operating point: the
+*      start-up's injected current (into VGP and VPC) as a share of I_REF (limit <= 1).
+* Each IREF/IREFC output is loaded like the mirror bank's input: IREF by a diode-connected PMOS
+* W=3u L=2u under its cascode (wide-swing, cascode gate on IREFC), IREFC by the cascode-bias
+* diode (PMOS W=0.6u L=2u, one fifth). The output current is read by a 0 V source in series.
+* Max step 0.1 us: with 1 us, gear stopped on "timestep too small" (node d1) at the slow corner
+* where the ramped copy turns on at about 0.47 V; 0.1 us costs about 7 s for the whole run.
+
+.subckt mirror_load VDD IREF IREFC
+XPL  PL   IREF  VDD VDD sg13_lv_pmos w=3u l=2u
+XPLC IREF IREFC PL  VDD sg13_lv_pmos w=3u l=1u
+XPB  IREFC IREFC VDD VDD sg13_lv_pmos w=0.6u l=2u
+.ends mirror_load
+
+* (a) held supply, zero-current start
+VDDA vdda 0 {vdd}
+XA vdda 0 ia irefca weavosc_ref
+VMA ial ia 0
+XLA vdda ial irefca mirror_load
+.ic v(xa.vgn)=0 v(xa.xcore.vnc)=0 v(xa.xcore.x)=0 v(xa.xcore.xn)=0 v(xa.xcore.d1)=0 v(xa.xcore.d2)=0
++ v(xa.xcore.s2)=0 v(xa.xcore.n4)=0 v(xa.xcore.vgp)={vdd} v(xa.xcore.vpc)={vdd}
+
+* (b) 1 ms supply ramp from 0
+VDDB vddb 0 PWL(0 0 1m {vdd} 1.05m {vdd})
+XB vddb 0 ib irefcb weavosc_ref
+VMB ibl ib 0
+XLB vddb ibl irefcb mirror_load
+
+* (c) supply dip to 0.4 V for 2 us
+VDDC vddc 0 PWL(0 {vdd} 20u {vdd} 20.1u 0.4 22.1u 0.4 22.2u {vdd} 1.05m {vdd})
+XC vddc 0 ic irefcc weavosc_ref
+VMC icl ic 0
+XLC vddc icl irefcc mirror_load
+
+.control
+op
+let iref_op = i(VMA)
+let startup_off_pct = 100*(@n.xa.xcore.xms3.nsg13_lv_nmos[ids] + @n.xa.xcore.xms4.nsg13_lv_nmos[ids] + @n.xa.xcore.xms7.nsg13_lv_nmos[ids] + @n.xa.xcore.xms8.nsg13_lv_nmos[ids])/iref_op
+print startup_off_pct
+tran 0.1u 1.05m 0 0.1u
+let ia_ua = i(VMA)*1e6
+let ib_ua = i(VMB)*1e6
+let ic_ua = i(VMC)*1e6
+meas tran iref_held_ua avg ia_ua from=40u to=50u
+let i90 = 0.9*iref_held_ua
+meas tran iref_held_start_s when ia_ua=i90 rise=1
+let iref_held_start_us = iref_held_start_s*1e6
+print iref_held_start_us
+meas tran iref_ramp_ua avg ib_ua from=1.04m to=1.05m
+meas tran iref_pre_dip_ua avg ic_ua from=15u to=20u
+meas tran iref_dip_ua avg ic_ua from=90u to=100u
+.endc
+.end
