@@ -9,9 +9,9 @@ OSC_RUN := build/signoff/weavosc.sim.osc/spec/osc/tt
 # Simulate the whole macro at tt (code 64): frequency, duty cycle, supply
 # current, and the plot docs/plots/osc_tt.png of CLK and both capacitor ramps.
 sim:
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt
+	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
 	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt docs/plots/osc_tt.png \
-	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt"
+	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
 
 # pytest, then the whole sign-off run, then the list of what is not met.
 test: pytest signoff pending

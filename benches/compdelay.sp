@@ -2,6 +2,7 @@
 * The bias is the macro's own: weavosc_ref and weavosc_mirror give VBP (so the
 * delay follows I_REF over temperature, DR-3) and I_TH into weavosc_rtrim at
 * {code} (default 0, the highest V_TH), whose VTH node is comparator A's INN.
+* The bias chain settles for 1.5 us (V_TH behind its 2 pF filter) before the ramp.
 * Comparator A's INP ramps at {slope} (3.5 V/us, I_CH / C_eff at tt) from 0 V;
 * comparator B's INP is pulsed at the start to set the latch to "A charging".
 * The latch drives the real reset switches (weavosc_timing, caps held by
@@ -14,7 +15,7 @@
 *   comp_idd_ua comparator A's supply current while the ramp is below INN
 .param code=0
 .param slope=3.5e6
-.param t0=100n
+.param t0=1.5u
 VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
 XREF vdd 0 iref irefc weavosc_ref
@@ -40,13 +41,13 @@ VCB cb 0 0
 CCLK clk 0 50f
 .save v(ina) v(inn) v(sa) v(sb) v(rsta) v(rstb) v(clk) v(vdd) i(vdda) v(xca.tail)
 .control
-tran 20p 300n
+tran 0.1n 1.7u 0 0.2n
 let vh = v(vdd)[0]/2
-meas tran vth_v find v(inn) at=90n
+meas tran vth_v find v(inn) at=1.45u
 let vth_mv = vth_v*1000
-meas tran t_in  when v(ina)=v(inn) cross=1 td=95n
+meas tran t_in  when v(ina)=v(inn) cross=1 td=1.45u
 meas tran t_rst when v(rsta)=$&vh rise=1
-meas tran ia_avg avg i(vdda) from=60n to=90n
+meas tran ia_avg avg i(vdda) from=1.35u to=1.45u
 let td_ns = (t_rst - t_in)*1e9
 let td_s = td_ns*1e-9
 let comp_idd_ua = -ia_avg*1e6

@@ -64,4 +64,11 @@ XRF3   F3  F2  VSS rppd w=1u l=25.029u                 ; 6500 ohm
 XRF4   F4  F3  VSS rppd w=1u l=25.029u                 ; 6500 ohm
 XRF5   F5  F4  VSS rppd w=1u l=25.029u                 ; 6500 ohm
 XRF6   VTH F5  VSS rppd w=1u l=25.029u                 ; 6500 ohm
+* --- threshold filter: 2 pF cap_cmim, 36.5 um x 36.5 um ---
+* Each comparator's input pair couples its tail (which follows the ramp, then
+* falls at reset) into VTH through C_gs: without a filter V_TH swung from 0.168
+* to 0.229 V around its 0.209 V mean and the frequency at tt, code 64 was 3.6%
+* lower than with it. 2 pF (tau = R_T * C = 105 ns at code 64) leaves 2.9 mV of
+* ripple; 4 pF moved the frequency by only 0.15% more (design notes, release 0.1).
+XCF    VTH VSS cap_cmim w=36.5u l=36.5u
 .ends weavosc_rtrim

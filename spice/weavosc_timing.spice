@@ -3,10 +3,11 @@
 * RSTA (RSTB) discharges CA (CB) and holds it near VSS for the other half period.
 * t_half = C_eff * V_TH / I_CH + t_d: C sets the period at the trimmed R_T.
 .subckt weavosc_timing VSS CA CB RSTA RSTB
-* 29.2 um x 29.2 um = 853 um^2 at 1.5 fF/um^2 = 1.28 pF: with R_T(code 64) and
-* t_d of the first whole-oscillator run this gives 8 MHz near code 75 (DR-1).
-XCA CA VSS cap_cmim w=25.5u l=25.5u
-XCB CB VSS cap_cmim w=25.5u l=25.5u
+* 26.2 um x 26.2 um = 686 um^2 at 1.5 fF/um^2 = 1.03 pF: with R_T(code) and the
+* measured t_d (about 9 ns at tt) code 64 runs a few % below 8 MHz, so the
+* trim range holds 8 MHz at both the slow and the fast process (DR-1).
+XCA CA VSS cap_cmim w=26.2u l=26.2u
+XCB CB VSS cap_cmim w=26.2u l=26.2u
 * Reset: W = 1.6 um, L = 0.13 um (one finger; lv NMOS leak more at longer L).
 * Closed at VDD it holds the node at R_on * I_CH, about 1.6 mV at tt (0.8% of
 * V_TH, a constant that the trim takes up); open at 0.45 V it leaks about
