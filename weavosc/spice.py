@@ -2,7 +2,9 @@
 
 import os
 import pathlib
+import re
 import subprocess
+import sys
 
 from .figures import parse_figures
 
@@ -39,13 +41,27 @@ def deck_body(bench):
     return "\n".join(body)
 
 
-def run_deck(text, workdir, name):
-    """Write `text` to WORKDIR/NAME.sp, run ngspice in batch and return its figures.
+# ngspice with the kit's PSP model (compiled, without voltage limiting) can
+# stop on 'timestep too small' at a comparator or latch edge: a Newton guess
+# runs off to megavolts, the model returns NaN, and every smaller step retries
+# from that NaN (design notes, release 0.1). Such a run is repeated with the
+# transient's largest step scaled as below; every figure still comes from one
+# whole, completed simulation, and a run that fails at every scale fails.
+MAX_STEP_SCALES = (1.0, 0.9, 0.8, 0.7)
+_TRAN = re.compile(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 
-    Raises SimulationError when ngspice exits non-zero or prints an error line."""
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spiceinit_text())
+
+def _scale_max_step(text, scale):
+    """The deck with the fourth field of its .tran line (the largest step) scaled."""
+    if scale == 1.0:
+        return text
+    out, n = _TRAN.subn(lambda m: f"{m.group(1)}{{{m.group(2)}*{scale:g}}}{m.group(3)}", text)
+    if n != 1:
+        raise SimulationError("a retry needs exactly one .tran line with a largest step")
+    return out
+
+
+def _run_once(text, workdir, name):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
@@ -55,7 +71,30 @@ def run_deck(text, workdir, name):
     bad = [l for l in log.splitlines()
            if l.lower().startswith("error") or "simulation(s) aborted" in l.lower()
            or "timestep too small" in l.lower()]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}): "
-                              + "; ".join(bad[:3]))
-    return parse_figures(proc.stdout)
+    return proc, bad
+
+
+def run_deck(text, workdir, name):
+    """Write `text` to WORKDIR/NAME.sp, run ngspice in batch and return its figures.
+
+    A run that stops on 'timestep too small' is repeated with a scaled largest
+    step (MAX_STEP_SCALES); any other error, or failing at every scale, raises
+    SimulationError."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit_text())
+    for k, scale in enumerate(MAX_STEP_SCALES):
+        run_name = name if k == 0 else f"{name}.retry{k}"
+        proc, bad = _run_once(_scale_max_step(text, scale), workdir, run_name)
+        if proc.returncode == 0 and not bad:
+            if k:
+                print(f"note: {name} completed with its largest step scaled by {scale:g}",
+                      file=sys.stderr)
+            return parse_figures(proc.stdout)
+        numerical = bad and all("timestep too small" in l.lower()
+                                or "simulation(s) aborted" in l.lower()
+                                or "measure" in l.lower() for l in bad)
+        if not numerical or not any("timestep too small" in l.lower() for l in bad):
+            break
+    raise SimulationError(f"ngspice failed on {workdir / run_name}.sp "
+                          f"(exit {proc.returncode}): " + "; ".join(bad[:3]))

@@ -1,0 +1,62 @@
+"""Run a whole-oscillator deck of benches/ as a signoff command bench.
+
+    python3 -m weavosc.deckbench BENCH
+
+The deck is benches/BENCH.sp, run exactly as signoff would run it (its
+$SIGNOFF_HEADER with models, corner, temperature, supply and seed, then the
+cells of $SIGNOFF_NETLIST, then the deck, then each row parameter signoff
+sets, such as code or tramp, as a last .param), except that a run stopped by
+ngspice's 'timestep too small' is repeated with a scaled largest step (see
+weavosc.spice.run_deck). Prints every figure the deck prints.
+"""
+
+import os
+import pathlib
+import sys
+
+from .spice import SimulationError, deck_body, run_deck
+
+# signoff's own settings; any other SIGNOFF_<NAME> is a row parameter
+_SETTINGS = {"HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "VDD", "TEMP",
+             "SEED", "RES", "CAP", "HBT"}
+
+
+def row_params(environ):
+    """{name: value} of the row parameters signoff passes in SIGNOFF_<NAME>."""
+    return {k[len("SIGNOFF_"):].lower(): v for k, v in sorted(environ.items())
+            if k.startswith("SIGNOFF_") and k[len("SIGNOFF_"):] not in _SETTINGS and v != ""}
+
+
+def deck_text(bench, header, netlist, params):
+    lines = [f"weavosc {bench} bench run (written by weavosc/deckbench.py)",
+             f".include {header}", f".include {netlist}", deck_body(bench)]
+    lines += [f".param {k}={v}" for k, v in params.items()]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m weavosc.deckbench BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as exc:
+        print(f"{bench} bench: missing signoff setting {exc}", file=sys.stderr)
+        return 2
+    try:
+        figs = run_deck(deck_text(bench, header, netlist, row_params(os.environ)),
+                        workdir, bench)
+    except (SimulationError, OSError) as exc:
+        print(f"{bench} bench failed: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

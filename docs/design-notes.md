@@ -61,3 +61,62 @@ block, and are not kept.
     the bottom, leakage moved R_T by -0.17% at ff, 105 C. Fix: MSB on top,
     narrower switches for bits 4..6: -0.05..-0.08% at codes 0..23 (where the
     fast process trims). Run: scratch deck at fast.
+
+### weavosc_comp and weavosc_latch
+
+11. **First comparator draft slow.** With the output node X on the INP side and
+    diode clamps at L = 2 um, t_d was 8.41 ns and X rested at the tail voltage;
+    the clamps' threshold was too high to act. Fix: X on the INN side, where it
+    rests at VSS, so the delay does not follow V_TH. Run: `compdelay --corner
+    tt` (first version of the bench, fixed 0.20 V threshold).
+12. **Offset spread of small loads.** NMOS loads of 0.5u/0.5u gave an offset
+    sigma of 7.47 mV. Fix: larger loads. Run: `compoffset --corner tt`, 20
+    samples.
+13. **Delay following V_TH.** With 0.6u/2u loads the offset sigma was 2.95 mV,
+    but at fast td was 4.87 ns at V_TH = 0.20 V and 7.09 ns at 0.45 V: V_Y sat
+    above INN + V_SG - V_SD,sat and the input device left saturation at low
+    V_TH. Fix: 2u/1u loads. Run: `compdelay --corner fast` (first version).
+14. **Bench mechanics.** compdelay printed nothing for two measures (a level
+    computed before a later transient was not visible to it); a parameter
+    without braces was refused by `--at`; `>` in lockup_latch was read as a
+    redirect and `.ic` is not allowed inside `.control`. Fixes: recompute
+    after each run, `{irtc}`, `gt`/`eq`, `.ic` in the netlist with `tran ...
+    uic`. Runs: `compdelay`, `lockup_latch --corner tt`.
+15. **t_d longer than the plan.** The comparator and latch take 8.3 ns at tt,
+    27 C (6.6..9.6 ns over corners and temperature at 1.08 V), against the
+    planned 4..6 ns: almost all of it is X slewing with about 50 uS of gm into
+    about 15 fF at a 4 uA tail. Not a failure of a limit: the timing
+    capacitors were sized for the measured t_d (item 18), and t_d falls with
+    temperature (8.28 to 7.57 ns at tt from 27 to 105 C, 1.08 V), which offsets
+    part of rppd's rise as DR-3 intends. Run: `compdelay --corner tt --at
+    vdd=1.08 --at temp=-20` (and 27, 105; slow and fast).
+
+### Whole oscillator
+
+16. **'timestep too small' at the reference's node D1.** Whole-oscillator
+    transients stopped at random times in steady oscillation (0.6..3.3 us) in
+    about 5 of 69 runs of `osc` over tt, slow and fast (nominal, codes 1 and
+    126, 20 samples each), always naming xdut.xref.xcore.d1; the step falls
+    from 1 ns to 1e-21 s at once, so Newton fails for every step size. Tried
+    without a cure (each run from `osc` at a corner, or seeded copies of its
+    decks, 8 or 16 seeds a variant): gear or trap integration, itl4 = 100,
+    rshunt = 1e10, abstol = 1e-11 with vntol = 1e-5, gmin, 10..20 fF on D1, M1
+    as one finger, a narrower or shorter M1C, removing M1C (the trouble moved
+    to VGN), and a start-up sense without its stacked middle node (kept: two
+    single sense devices, see weavosc_ref's header). trap with reltol = 1e-4
+    stayed as the integration setting: its tt frequency was within 0.007% of
+    trap at reltol = 1e-5, where gear at reltol = 1e-3 was 0.16% off.
+    Status: see the next note.
+17. **V_TH kicked by the comparators.** The first whole-oscillator plot
+    (`make sim`) showed V_TH swinging from 0.168 to 0.229 V around its 0.209 V
+    mean: each comparator's tail follows its ramp and falls at reset, and
+    couples into VTH through the input pair's C_gs, into the bare 52 kohm node.
+    The frequency at tt, code 64 was 3.6% lower than with a filter. Fix: a
+    2 pF cap_cmim from VTH to VSS in weavosc_rtrim (tau = 105 ns at code 64):
+    ripple 2.9 mV; 4 pF moved the frequency only 0.15% more. Runs: plain
+    ngspice copies of the `osc --corner tt` deck with 0, 1, 2 and 4 pF.
+18. **Trim range re-centred.** With t_d about 8..9 ns and the V_TH filter, the
+    first timing capacitors (853 um^2 each) put code 64 at 6.2 MHz. Fix:
+    686 um^2 each: code 64 runs at 7.76 MHz at tt; code 126 gives 8.21 MHz at
+    slow and code 1 gives 7.80 MHz at fast, so both reach 8 MHz with a step to
+    spare. Run: `osc --corner tt|slow|fast --samples 0`.
