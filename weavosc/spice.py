@@ -91,10 +91,9 @@ def run_deck(text, workdir, name):
                 print(f"note: {name} completed with its largest step scaled by {scale:g}",
                       file=sys.stderr)
             return parse_figures(proc.stdout)
-        numerical = bad and all("timestep too small" in l.lower()
-                                or "simulation(s) aborted" in l.lower()
-                                or "measure" in l.lower() for l in bad)
-        if not numerical or not any("timestep too small" in l.lower() for l in bad):
+        # the follow-on errors of a stopped transient (failed measures, missing
+        # vectors) go with it; any other failure is not repeated
+        if not any("timestep too small" in l.lower() for l in bad):
             break
     raise SimulationError(f"ngspice failed on {workdir / run_name}.sp "
                           f"(exit {proc.returncode}): " + "; ".join(bad[:3]))

@@ -106,7 +106,24 @@ block, and are not kept.
     single sense devices, see weavosc_ref's header). trap with reltol = 1e-4
     stayed as the integration setting: its tt frequency was within 0.007% of
     trap at reltol = 1e-5, where gear at reltol = 1e-3 was 0.16% off.
-    Status: see the next note.
+    Cause, found by tracing the model evaluations of 12 failing runs (a
+    preloaded wrapper around the model calls that leaves the numerics alone:
+    failure times unchanged): at a comparator or latch edge a Newton guess runs
+    off to megavolts; the kit's compiled PSP model has no voltage limiting and
+    returns NaN there, and every retry with a smaller step starts from that NaN.
+    ngspice then names the first node it checks, which is D1 (moving the
+    reference's instance to the end of the top made it name the mirror's first
+    node instead, at a similar rate: 8 of 90 against 5 of 90 seeded runs).
+    Every change that "fixed" a single deck only moved the trajectory; a
+    0.5 ns largest step still failed 2 of 90. No circuit change was found to
+    cure it. Fix in the benches: the whole-oscillator benches (osc, startup,
+    lockup, lockup_mid, and the trim bench's runs) run through
+    weavosc/spice.py, which repeats a run stopped by 'timestep too small' with
+    its largest step scaled by 0.9, 0.8, 0.7 and fails if all stop; every
+    figure comes from one whole, completed simulation with the same header,
+    seed and netlist. Runs: seeded copies of the `osc` decks, seeds 1..30 at
+    each corner (5 of 90 failed), the same with the reference moved (8 of 90),
+    and with a 0.5 ns largest step (2 of 90).
 17. **V_TH kicked by the comparators.** The first whole-oscillator plot
     (`make sim`) showed V_TH swinging from 0.168 to 0.229 V around its 0.209 V
     mean: each comparator's tail follows its ramp and falls at reset, and
