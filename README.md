@@ -42,7 +42,8 @@ up to 50 fF). Each block is one file under `spice/`; the top
 
 ## Results
 
-RESULTS_TABLE
+<!-- results -->
+<!-- /results -->
 
 ## The two commands
 

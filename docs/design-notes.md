@@ -137,3 +137,26 @@ block, and are not kept.
     686 um^2 each: code 64 runs at 7.76 MHz at tt; code 126 gives 8.21 MHz at
     slow and code 1 gives 7.80 MHz at fast, so both reach 8 MHz with a step to
     spare. Run: `osc --corner tt|slow|fast --samples 0`.
+
+### Trim bench
+
+19. **One mismatch draw for a sample's trim and measurement runs (shown once,
+    as the issue asks).** Every run of a sample includes the same
+    $SIGNOFF_HEADER (models, seed) and $SIGNOFF_NETLIST; trim runs append
+    only `.temp 27`, `.param vdd=1.2` and `.param code=N`. Run: `signoff sim
+    signoff/weavosc.toml trim --corner tt --samples 2 --at vdd=1.2 --at
+    temp=27`, so that the measurement point equals the trim point. Sample 1
+    (seed 1, mismatch models) solved code 78.4, verified code 78 at 7.98029 MHz
+    and, half a step off, its neighbour 79 at 8.00770 MHz; the measurement run
+    of code 79 gave 8.00770 MHz again. Sample 2 (seed 2) verified code 77 at
+    8.00329 MHz and measured 8.00329 MHz. The nominal run: code 73 at 8.00381
+    MHz both times. Different samples differ (codes 77 to 79), the runs of one
+    sample agree to the last printed digit: they draw the same mismatch.
+20. **Retry classification too narrow.** The first whole signoff run (17 min)
+    left 48 of 120 mismatch trim points unmeasured: the retry of note 16 was
+    taken only when every error line was the stopped transient's own, but a
+    stopped run also prints follow-on errors (missing vectors, invalid
+    right-hand sides). Fix: a run is repeated whenever it printed 'timestep
+    too small'. Run: `signoff run signoff/weavosc.toml` (first whole run), then
+    the failing deck of tt, -20 C, 1.08 V, sample 2 through weavosc/spice.py:
+    completed at the first scaled step (0.9).

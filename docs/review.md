@@ -17,7 +17,7 @@ table and `signoff/pending`, which name the run.
 | DR-5 | one-fifth cascode bias alone does not saturate M2 | refout prints m1/m2/sink margins (V_DS - V_DSsat from the model's vdss); iref_compliance at slow | covered here on the schematic; the extracted run waits for the layout (release 0.2) |
 | DR-6 | start-up covered only by fast ramps | startstate (zero-current state at held supply, 1 ms ramp, dip to 0.4 V for 2 us, start-up current at the operating point): rows start_held, start_slow_ramp, start_after_dip, startup_off; refout and loopgain print iref_ua with window rows | covered here |
 | DR-7 | no bench reached the lock-up states | lockup_latch (latch alone, SA = SB = 1; release; mid-rail): rows latch_both_closes_a/b, latch_resolves, latch_resolves_mid; lockup (macro from both caps at VDD) and lockup_mid (from a mid-rail latch): rows lockup_caps, lockup_mid_latch | covered here |
-| DR-8 | the trim bench could trim at the measurement point | the trim bench reads temperature (B-source of temper) and supply from every run, prints trim_temp_c, trim_vdd_v, meas_temp_c, meas_vdd_v with own rows, exits non-zero on a mismatch; planted fault tests/faults/trim_drops_override.patch must fail trim_point_temp | covered here |
+| DR-8 | the trim bench could trim at the measurement point | the trim bench reads temperature (B-source of temper) and supply from every run, prints trim_temp_c, trim_vdd_v, meas_temp_c, meas_vdd_v with own rows, exits non-zero on a mismatch; planted fault tests/faults/trim_drops_override.patch (a [[fault]] of signoff/weavosc.toml) must make tests/test_trimbench.py fail; under it a signoff run of the trim bench refuses every point (it reads -20 C where it asked 27 C and exits non-zero, which signoff counts as an error, not a failing row) | covered here |
 | DR-9 | production trim could ship mis-trimmed dies | the production trim procedure and its pytest cases | not built: release 0.3 (pending row trim_procedure). The trim bench's own search (two counts, solve, verify, one step toward 8 MHz) is tested in tests/test_trimline.py |
 | DR-10 | model quantities taken the easy way miss 1% | the model bench (C_eff from dV/dt on the loaded node, t_d at the real slope) | not built: release 0.3 (pending rows model, weavosc:spec:model_accuracy) |
 | DR-11 | simulation time not counted | trimstep is one DC deck; the trim bench uses two counts + verify (+ one neighbour when needed) + measure; `make test` prints the signoff run's wall time in CI | covered here |
