@@ -1,9 +1,9 @@
 """Put the results table of a whole signoff run into README.md.
 
-    python3 -m weavosc.readme_table "RUN DESCRIPTION"
+    python3 -m weavosc.readme_table "RUN DESCRIPTION" [TABLE]
 
-Reads build/signoff/weavosc/spec/table.md (written by `signoff run
-signoff/weavosc.toml`) and replaces the part of README.md between the
+Reads TABLE (default build/signoff/weavosc/spec/table.md, written by `signoff
+run signoff/weavosc.toml`) and replaces the part of README.md between the
 `<!-- results -->` and `<!-- /results -->` markers with it, headed by the
 description of the run (date, commit, configuration, verdict).
 """
@@ -22,16 +22,17 @@ def render(table, run):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
+    table = pathlib.Path(argv[2]) if len(argv) == 3 else TABLE
     readme = (ROOT / "README.md").read_text()
     if START not in readme or END not in readme:
         print("README.md has no results markers", file=sys.stderr)
         return 1
     head, rest = readme.split(START, 1)
     _, tail = rest.split(END, 1)
-    (ROOT / "README.md").write_text(head + render(TABLE.read_text(), argv[1]) + tail)
+    (ROOT / "README.md").write_text(head + render(table.read_text(), argv[1]) + tail)
     return 0
 
 

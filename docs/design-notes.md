@@ -160,3 +160,12 @@ block, and are not kept.
     too small'. Run: `signoff run signoff/weavosc.toml` (first whole run), then
     the failing deck of tt, -20 C, 1.08 V, sample 2 through weavosc/spice.py:
     completed at the first scaled step (0.9).
+21. **The DR-8 fault was not counted as caught.** Planted as a patch that drops
+    the trim runs' 27 C / 1.2 V override, with `fails = "spec:trim_point_temp"`:
+    the trim bench read -20 C where it asked 27 C and exited non-zero at all 18
+    points, which signoff counts as runs with no value (an error), not as a
+    row going from pass to fail. Fix: the fault's catch is the bench's own test
+    (tests/test_trimbench.py), which fails on the patched copy; the bench
+    still exits non-zero on a wrong point, as DR-8 asks. Run: `signoff run
+    signoff/weavosc.toml` (second whole run, faults: 0 of 1), then `signoff run
+    signoff/weavosc.toml --only faults` (1 of 1).
