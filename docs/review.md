@@ -27,4 +27,4 @@ table and `signoff/pending`, which name the run.
 
 | case | finding, in short | status |
 |---|---|---|
-| 1 | production trim refuses good dice whose 8 MHz point falls in a wide carry step | held for the plan and for this design: trimstep gives a largest step of 0.59% (tt) to 0.61% (slow) against an ordinary step of about 0.30%, so a die in mid-gap is about 0.3% off at its best code, above "half an ordinary step plus resolution". The trim bench already tries the neighbour toward 8 MHz when the verified code misses by more than half a step and keeps the better. The production procedure (release 0.3) is not built; its rule is on the pending list (trim_procedure): try both neighbours, keep the better, refuse only above half the largest permitted step (0.5%) plus the counter's resolution, with the residual allowance raised to match |
+| 1 | production trim refuses good dice whose 8 MHz point falls in a wide carry step | held for the plan and for this design: trimstep in the clean-clone CI run of 2026-12-25 (commit 91e066f) gives a largest step of 0.58% (fast), 0.59% (tt) and 0.61% (slow) against an ordinary step of about 0.30%, so a die in mid-gap is about 0.3% off at its best code, above "half an ordinary step plus resolution". The trim bench already tries the neighbour toward 8 MHz when the verified code misses by more than half a step and keeps the better. The production procedure (release 0.3) is not built; its rule is on the pending list (trim_procedure): try both neighbours, keep the better, refuse only above half the largest permitted step (0.5%) plus the counter's resolution, with the residual allowance raised to match |
