@@ -1,31 +1,58 @@
 # weavosc: the two commands are `make sim` (the main job) and `make test`.
 SIGNOFF ?= signoff
 CONFIG  := signoff/weavosc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY      ?= python3
+CELLS   := weavosc_ref_core weavosc_mirror weavosc_rtrim
 OSC_RUN := build/signoff/weavosc.sim.osc/spec/osc/tt
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest signoff pending clean
+.PHONY: sim test pytest layout signoff pending plots crossings clean
 
-# Simulate the whole macro at tt (code 64): frequency, duty cycle, supply
-# current, and the plot docs/plots/osc_tt.png of CLK and both capacitor ramps.
-sim:
+# the macro at tt, code 64: frequency, duty cycle, supply current, and a plot
+# of CLK and both capacitor ramps in build/
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
-	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt docs/plots/osc_tt.png \
+	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt build/plots/osc_tt.png \
 	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
 
-# pytest, then the whole sign-off run, then the list of what is not met.
-test: pytest signoff pending
+# pytest, the drawn cells, every sign-off configuration, then what is not met
+test: pytest layout signoff pending
 
 pytest:
 	$(PY) -m pytest -q tests
 
+# one klayout.db script per drawn cell; GDS under build/ only
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	klayout -zz -r $< -rd out=$@
+
+# wall time, cores and the summed CPU time of every signoff process and its
+# simulations (bash's times: children of this shell)
 signoff:
-	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG); rc=$$?; \
-	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$rc
+	@start=$$(date +%s); rc=0; \
+	for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c || rc=1; done; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	times | tail -1 | awk '{ split($$1, u, "m"); split($$2, s, "m"); \
+	  printf "signoff CPU time: %.1f core-minutes\n", u[1] + s[1] + (u[2] + s[2]) / 60 }'; \
+	exit $$rc
 
 pending:
 	@echo "=== signoff/pending: what is not met yet ==="
 	@cat signoff/pending
+
+# the committed plots, each from the run its caption names
+plots: layout
+	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
+	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt doc/plots/osc_tt.png \
+	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
+	for c in $(CELLS); do klayout -zz -r layout/$$c.py -rd out=build/layout/$$c.gds \
+	  -rd png=doc/plots/layout_$$c.png || exit 1; done
+
+# the crossing corners, outside CI (doc/crossings.md)
+crossings: layout
+	$(PY) -m weavosc.crossings
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * compdelay: comparator + latch delay at the real ramp, and the DR-2 headroom
-* The bias is the macro's own: weavosc_ref and weavosc_mirror give VBP (so the
+* The bias is the macro's own: weavosc_ref and weavosc_mirror give the gate line IREF (so the
 * delay follows I_REF over temperature, DR-3) and I_TH into weavosc_rtrim at
 * {code} (default 0, the highest V_TH), whose VTH node is comparator A's INN.
 * The bias chain settles for 1.5 us (V_TH behind its 2 pF filter) before the ramp.
@@ -18,22 +18,19 @@
 .param t0=1.5u
 VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
+.include spice/weavosc_ref.spice
+.include benches/trimdrv.spice
 XREF vdd 0 iref irefc weavosc_ref
-XMIR vdd 0 iref irefc icha ichb inn vbp weavosc_mirror
+XMIR vdd 0 iref irefc icha ichb inn weavosc_mirror
 VCHA icha 0 0.2
 VCHB ichb 0 0.2
 XRT vdd 0 inn t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim
-Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vt5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vt6 t6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+* trim pins through kit-sized drivers (design review DR-15)
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
 VINA ina 0 PWL(0 0 {t0} 0 {t0 + 0.9/slope} 0.9)
 VINB inb 0 PWL(0 0.6 5n 0.6 8n 0)
-XCA vdda 0 ina inn sa vbp weavosc_comp
-XCB vdd 0 inb inn sb vbp weavosc_comp
+XCA vdda 0 ina inn sa iref weavosc_comp
+XCB vdd 0 inb inn sb iref weavosc_comp
 XL vdd 0 sa sb rsta rstb clk weavosc_latch
 XTIM 0 ca cb rsta rstb weavosc_timing
 VCA ca 0 0

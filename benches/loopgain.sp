@@ -14,9 +14,6 @@
 * Outputs loaded at about where the mirror bank holds them (VDD-0.55 V, VDD-0.65 V).
 
 XC vdd 0 iref irefc brkd brkl weavosc_ref_core
-* An unpowered weavosc_ref, all pins at 0 V: signoff supplies a cell's file only for a cell the
-* deck instantiates, and weavosc_ref_core lives in spice/weavosc_ref.spice. It draws nothing.
-XUNUSED 0 0 0 0 weavosc_ref
 VDD vdd 0 {vdd}
 VO iref 0 {vdd-0.55}
 VC irefc 0 {vdd-0.65}

@@ -1,31 +1,56 @@
-weavosc mirror bank: output currents, I_TH/I_CH ratio and saturation margins
-* weavosc_mirror alone. The reference's two NMOS cascode sinks are ideal 2 uA sinks
-* here. Point 1: ICHA, ICHB and ITH held at 0.20 V (V_TH at R_8); point 2: all three
-* at 0.45 V (the highest V_TH allowed). Also ICHA at 0 V (cap in reset) for the
-* output-conductance figure.
-* Prints:
-*   ich_ua, ith_ua, ratio_pct_err        at 0.20 V; I_CH = (I_CHA + I_CHB)/2,
-*                                        ratio_pct_err = 100*(I_TH/I_CH - 1)
-*   ich_ua_045, ith_ua_045, ratio_pct_err_045   the same at 0.45 V
-*   ichab_pct      100*(I_CHA/I_CHB - 1) at 0.20 V (duty-cycle side)
-*   ich_span_pct   100*(I_CHA(0 V) - I_CHA(0.45 V)) / I_CHA(0.20 V)
-*   min_margin_mv  smallest V_SD - V_SDsat (PSP vdss) over the main units, the
-*                  cascodes and the bias diode XB2, all outputs at 0.45 V
-*                  (XB1 is a triode device by design and is not counted)
-*   margin_main_mv      the same over the seven main units only
-*   margin_casc_in_mv   the same for the input cascode XCR alone (V_SD = V_SG,main - X:
-*                  the tightest device at fast; it sets only I_out/I_REF, not I_TH/I_CH)
-*   vbp_mv, vbpc_mv   IREF and IREFC node voltages at 0.45 V: the reference's sinks
-*                  need about 0.35 V
+weavosc mirror: the bias chain (reference and mirror bank), output currents and saturation margins
+* replicas: each device that sets a ratio or a bias is copied outside the cell,
+* driven from the cell's own nets by unit-gain sources, so its V_DSsat comes
+* from a device probe that a drawn cell keeps (design review DR-18)
+
+.include spice/weavosc_ref.spice
+
+.subckt pcopy d g s b w=3u l=2u ng=1
+ed rd 0 d 0 1
+eg rg 0 g 0 1
+es rs 0 s 0 1
+eb rb 0 b 0 1
+xr rd rg rs rb sg13_lv_pmos w={w} l={l} ng={ng}
+.ends pcopy
+.subckt ncopy d g s b w=0.6u l=5u ng=1
+ed rd 0 d 0 1
+eg rg 0 g 0 1
+es rs 0 s 0 1
+eb rb 0 b 0 1
+xr rd rg rs rb sg13_lv_nmos w={w} l={l} ng={ng}
+.ends ncopy
 
 vdd   vdd 0 {vdd}
-iref  iref  0 2u
-irefc irefc 0 2u
+xref  vdd 0 iref irefc weavosc_ref
+xmir  vdd 0 iref irefc cha chb th weavosc_mirror
+* outputs at 0.20 V (V_TH at R_8), then 0.45 V (the highest V_TH allowed)
 vcha  cha 0 0.20
 vchb  chb 0 0.20
 vth   th  0 0.20
+* the simulator's temperature as a node, for 3 U_T
+btemp tsense 0 v = temper
 
-xmir vdd 0 iref irefc cha chb th vbp weavosc_mirror
+* mirror mains, cascodes and the cascode-bias replica XB2 (XB1 is in triode by design)
+xpmr  xmir.nr  iref  vdd      vdd pcopy w=3u  l=2u   ng=1
+xpma1 xmir.na1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
+xpma2 xmir.na2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
+xpmb1 xmir.nb1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
+xpmb2 xmir.nb2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
+xpmt1 xmir.nt1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
+xpmt2 xmir.nt2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
+xpcr  iref     irefc xmir.nr  vdd pcopy w=10u l=0.5u ng=2
+xpca1 cha      irefc xmir.na1 vdd pcopy w=10u l=0.5u ng=2
+xpca2 cha      irefc xmir.na2 vdd pcopy w=10u l=0.5u ng=2
+xpcb1 chb      irefc xmir.nb1 vdd pcopy w=10u l=0.5u ng=2
+xpcb2 chb      irefc xmir.nb2 vdd pcopy w=10u l=0.5u ng=2
+xpct1 th       irefc xmir.nt1 vdd pcopy w=10u l=0.5u ng=2
+xpct2 th       irefc xmir.nt2 vdd pcopy w=10u l=0.5u ng=2
+xpb2  irefc    irefc xmir.nbc vdd pcopy w=10u l=0.5u ng=2
+* the reference's two sinks, at the levels the bank holds them
+xnmo1  xref.xcore.o1 xref.vgn        0             0 ncopy w=3u  l=5u ng=5
+xnmo1c iref          xref.xcore.vnc  xref.xcore.o1 0 ncopy w=12u l=5u ng=1
+xnmo2  xref.xcore.o2 xref.vgn        0             0 ncopy w=3u  l=5u ng=5
+xnmo2c irefc         xref.xcore.vnc  xref.xcore.o2 0 ncopy w=12u l=5u ng=1
 
 .control
 op
@@ -51,25 +76,50 @@ let vbp_mv = 1000*v(iref)
 let vbpc_mv = 1000*v(irefc)
 print vbp_mv vbpc_mv
 
-* saturation margins, all outputs at 0.45 V
+* margins in mV, outputs at 0.45 V; 3 U_T at this temperature for comparison
+let ut3_mv = 3*1000*1.380649e-23*(v(tsense) + 273.15)/1.602176634e-19
 let mn = 10
-foreach d xmr xma1 xma2 xmb1 xmb2 xmt1 xmt2 xcr xca1 xca2 xcb1 xcb2 xct1 xct2 xb2
-  let mg = abs(@n.xmir.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xmir.{$d}.nsg13_lv_pmos[vdss])
+foreach d xpmr xpma1 xpma2 xpmb1 xpmb2 xpmt1 xpmt2
+  let mg = abs(@n.{$d}.xr.nsg13_lv_pmos[vds]) - abs(@n.{$d}.xr.nsg13_lv_pmos[vdss])
   if mg < mn
     let mn = mg
   end
 end
-let min_margin_mv = 1000*mn
-let mm = 10
-foreach d xmr xma1 xma2 xmb1 xmb2 xmt1 xmt2
-  let mg = abs(@n.xmir.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xmir.{$d}.nsg13_lv_pmos[vdss])
-  if mg < mm
-    let mm = mg
+let margin_main_mv = 1000*mn
+let mc = 10
+foreach d xpca1 xpca2 xpcb1 xpcb2 xpct1 xpct2 xpb2
+  let mg = abs(@n.{$d}.xr.nsg13_lv_pmos[vds]) - abs(@n.{$d}.xr.nsg13_lv_pmos[vdss])
+  if mg < mc
+    let mc = mg
   end
 end
-let margin_main_mv = 1000*mm
-let margin_casc_in_mv = 1000*(abs(@n.xmir.xcr.nsg13_lv_pmos[vds]) - abs(@n.xmir.xcr.nsg13_lv_pmos[vdss]))
-print min_margin_mv margin_main_mv margin_casc_in_mv
+let margin_casc_mv = 1000*mc
+let margin_casc_in_mv = 1000*(abs(@n.xpcr.xr.nsg13_lv_pmos[vds]) - abs(@n.xpcr.xr.nsg13_lv_pmos[vdss]))
+let sink1_mv = 1000*(@n.xnmo1.xr.nsg13_lv_nmos[vds] - @n.xnmo1.xr.nsg13_lv_nmos[vdss])
+let sink1c_mv = 1000*(@n.xnmo1c.xr.nsg13_lv_nmos[vds] - @n.xnmo1c.xr.nsg13_lv_nmos[vdss])
+let sink2_mv = 1000*(@n.xnmo2.xr.nsg13_lv_nmos[vds] - @n.xnmo2.xr.nsg13_lv_nmos[vdss])
+let sink2c_mv = 1000*(@n.xnmo2c.xr.nsg13_lv_nmos[vds] - @n.xnmo2c.xr.nsg13_lv_nmos[vdss])
+* 3 U_T on every device that sets a ratio or a bias (DR-14); the input cascode
+* XCR and the IREFC sink's cascode are printed apart: the ratio does not follow
+* them (design notes)
+let margin_sink_mv = sink1_mv
+if sink1c_mv < margin_sink_mv
+  let margin_sink_mv = sink1c_mv
+end
+if sink2_mv < margin_sink_mv
+  let margin_sink_mv = sink2_mv
+end
+let min_margin_mv = margin_main_mv
+if margin_casc_mv < min_margin_mv
+  let min_margin_mv = margin_casc_mv
+end
+if margin_sink_mv < min_margin_mv
+  let min_margin_mv = margin_sink_mv
+end
+let min_margin_ut3_mv = min_margin_mv - ut3_mv
+print ut3_mv margin_main_mv margin_casc_mv margin_casc_in_mv
+print sink1_mv sink1c_mv sink2_mv sink2c_mv
+print min_margin_ut3_mv
 
 alter vcha dc = 0
 op

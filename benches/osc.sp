@@ -6,19 +6,14 @@ weavosc osc: whole macro at one trim code, frequency, duty cycle, supply current
 * whole periods), vth_mv (threshold), temp_c and vdd_v read from the simulation
 * itself (design review DR-8), code.
 .include spice/weavosc.spice
+.include benches/trimdrv.spice
 .param code=64
 
 VDD vdd 0 PWL(0 0 100n {vdd})
 Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
 CL clk 0 50f
-* trim pins: bit k of code, CMOS levels
-Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vt5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vt6 t6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+* trim pins through kit-sized drivers (design review DR-15)
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
 * the simulator's own temperature and the code, as node voltages
 Btemp tsense 0 V = temper
 Bcode csense 0 V = {code}

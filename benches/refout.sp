@@ -1,48 +1,80 @@
-* refout: weavosc_ref output compliance (IREF swept 0.35 V .. VDD-0.35 V), I_REF and saturation margins
-* IREFC is held at VDD-0.6 V (where the mirror bank's cascode-bias diode sits).
-* Prints: iref_ua (at mid-sweep, VDD/2), iref_change_pct = 100*(max-min)/I(mid) over the sweep,
-* and V_DS - V_DSsat in mV at the sweep's low end (IREF = 0.35 V) of M1, M2, M2C (core) and of
-* the IREF sink's mirror device (sink_margin_mv) and cascode (sinkc_margin_mv).
-* Also prints idd_ua (the block's VDD pin) and legs_total_ua (that plus both sinks' currents).
-* V_DSsat is the PSP model's own saturation voltage (operating-point variable vdss), one
-* expression from weak to strong inversion (here 105..170 mV on M2 at IC about 0.8, about
-* 165 mV on M1 at IC about 3, at tt). V_DS - vdss > 0 is saturation; DR-5 wants >= 3 U_T on M2.
-* These device probes need the schematic (signoff renumbers extracted devices: --schematic).
+weavosc refout: reference output compliance, IREF swept from 0.35 V to VDD - 0.35 V
+* IREFC held at VDD - 0.6 V, where the bank's cascode-bias diode sits
+* margins V_DS - V_DSsat at the sweep's low end come from replicas outside the
+* cell, driven from its nets (design review DR-18); DR-5 wants 3 U_T on M2
+.include spice/weavosc_ref.spice
 
-XREF vdd 0 iref irefc weavosc_ref
-VDD vdd 0 {vdd}
-VO iref 0 0.35
-VC irefc 0 {vdd-0.6}
+.subckt pcopy d g s b w=8u l=2u ng=4
+ed rd 0 d 0 1
+eg rg 0 g 0 1
+es rs 0 s 0 1
+eb rb 0 b 0 1
+xr rd rg rs rb sg13_lv_pmos w={w} l={l} ng={ng}
+.ends pcopy
+.subckt ncopy d g s b w=0.6u l=5u ng=1
+ed rd 0 d 0 1
+eg rg 0 g 0 1
+es rs 0 s 0 1
+eb rb 0 b 0 1
+xr rd rg rs rb sg13_lv_nmos w={w} l={l} ng={ng}
+.ends ncopy
+
+xref vdd 0 iref irefc weavosc_ref
+vdd vdd 0 {vdd}
+vo iref 0 0.35
+vc irefc 0 {vdd-0.6}
+btemp tsense 0 v = temper
+
+* replicas of M1, M2, M2C and the IREF sink (XMO1, XMO1C)
+xr1   xref.xcore.d1 xref.vgn       0             0 ncopy w=3u  l=5u ng=5
+xr2   xref.xcore.d2 xref.vgn       xref.xcore.s2 0 ncopy w=12u l=5u ng=20
+xr2c  xref.xcore.vgp xref.xcore.vnc xref.xcore.d2 0 ncopy w=18u l=5u ng=1
+xro1  xref.xcore.o1 xref.vgn       0             0 ncopy w=3u  l=5u ng=5
+xro1c iref          xref.xcore.vnc xref.xcore.o1 0 ncopy w=12u l=5u ng=1
+* the PMOS mirror's mains MP1..MP3 and the cascode MP3C (MP1C's and MP2C's drains
+* are the loop's own nodes)
+xrp1  xref.xcore.p1 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4
+xrp2  xref.xcore.p2 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4
+xrp3  xref.xcore.p3 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4
+xrp3c xref.xcore.vnc xref.xcore.vpc xref.xcore.p3 vdd pcopy w=16u l=1u ng=4
 
 .control
-* operating point at the sweep's low end: margins
 op
-let m1_margin_mv = 1000*(@n.xref.xcore.xm1.nsg13_lv_nmos[vds] - @n.xref.xcore.xm1.nsg13_lv_nmos[vdss])
-let m2_margin_mv = 1000*(@n.xref.xcore.xm2.nsg13_lv_nmos[vds] - @n.xref.xcore.xm2.nsg13_lv_nmos[vdss])
-let m2c_margin_mv = 1000*(@n.xref.xcore.xm2c.nsg13_lv_nmos[vds] - @n.xref.xcore.xm2c.nsg13_lv_nmos[vdss])
-let sink_margin_mv = 1000*(@n.xref.xcore.xmo1.nsg13_lv_nmos[vds] - @n.xref.xcore.xmo1.nsg13_lv_nmos[vdss])
-let sinkc_margin_mv = 1000*(@n.xref.xcore.xmo1c.nsg13_lv_nmos[vds] - @n.xref.xcore.xmo1c.nsg13_lv_nmos[vdss])
-print m1_margin_mv
-print m2_margin_mv
-print m2c_margin_mv
-print sink_margin_mv
-print sinkc_margin_mv
-* supply: the block's own VDD pin, and with the two sinks' currents (6 legs, budget 12 uA)
-let idd_ua = -i(VDD)*1e6
-let legs_total_ua = (-i(VDD) - i(VO) - i(VC))*1e6
-print idd_ua
-print legs_total_ua
+let m1_margin_mv = 1000*(@n.xr1.xr.nsg13_lv_nmos[vds] - @n.xr1.xr.nsg13_lv_nmos[vdss])
+let m2_margin_mv = 1000*(@n.xr2.xr.nsg13_lv_nmos[vds] - @n.xr2.xr.nsg13_lv_nmos[vdss])
+let m2c_margin_mv = 1000*(@n.xr2c.xr.nsg13_lv_nmos[vds] - @n.xr2c.xr.nsg13_lv_nmos[vdss])
+let sink_margin_mv = 1000*(@n.xro1.xr.nsg13_lv_nmos[vds] - @n.xro1.xr.nsg13_lv_nmos[vdss])
+let sinkc_margin_mv = 1000*(@n.xro1c.xr.nsg13_lv_nmos[vds] - @n.xro1c.xr.nsg13_lv_nmos[vdss])
+let mp_margin_mv = 10000
+foreach d xrp1 xrp2 xrp3
+  let mg = 1000*(abs(@n.{$d}.xr.nsg13_lv_pmos[vds]) - abs(@n.{$d}.xr.nsg13_lv_pmos[vdss]))
+  if mg < mp_margin_mv
+    let mp_margin_mv = mg
+  end
+end
+let mp3c_margin_mv = 1000*(abs(@n.xrp3c.xr.nsg13_lv_pmos[vds]) - abs(@n.xrp3c.xr.nsg13_lv_pmos[vdss]))
+print m1_margin_mv m2_margin_mv m2c_margin_mv sink_margin_mv sinkc_margin_mv mp_margin_mv mp3c_margin_mv
+* 3 U_T on M2 and MP1..MP3 (DR-5, DR-14); M1 and the sink at this 0.35 V end are
+* printed apart (design notes)
+let ut3_mv = 3*1000*1.380649e-23*(v(tsense) + 273.15)/1.602176634e-19
+let core_margin_ut3_mv = m2_margin_mv - ut3_mv
+if mp_margin_mv - ut3_mv < core_margin_ut3_mv
+  let core_margin_ut3_mv = mp_margin_mv - ut3_mv
+end
+print core_margin_ut3_mv
+* supply: the block's own pin, and with both sinks' currents (6 legs, budget 12 uA)
+let idd_ua = -i(vdd)*1e6
+let legs_total_ua = (-i(vdd) - i(vo) - i(vc))*1e6
+print idd_ua legs_total_ua
 let vhi = v(vdd) - 0.35
 let vmid = v(vdd)/2
 set vhi = "$&vhi"
 set vmid = "$&vmid"
-* DC sweep of the IREF node
-dc VO 0.35 $vhi 0.005
-let iout = -i(VO)
+dc vo 0.35 $vhi 0.005
+let iout = -i(vo)
 meas dc iref_mid find iout at=$vmid
 let iref_ua = iref_mid*1e6
 let iref_change_pct = 100*(vecmax(iout) - vecmin(iout))/iref_mid
-print iref_ua
-print iref_change_pct
+print iref_ua iref_change_pct
 .endc
 .end

@@ -8,8 +8,9 @@
 *  XC: supply held, from its operating point; dips to 0.4 V (100 ns edges) for 2 us at 20 us:
 *      prints iref_pre_dip_ua (mean over 15..20 us) and iref_dip_ua (mean over 90..100 us).
 * Under --samples each copy is its own mismatch draw, so XA, XB and XC read different I_REF.
-* (d) startup_off_pct = 100 * (I_D(MS3) + I_D(MS4) + I_D(MS7) + I_D(MS8)) / I_REF at XA's DC operating point: the
-*      start-up's injected current (into VGP and VPC) as a share of I_REF (limit <= 1).
+* (d) startup_off_pct = 100 * |I_REF - I_REF,off| / I_REF,off at XA's DC operating point, where
+*      I_REF,off has the start-up forced off: its injectors' gates X and XN pulled to -0.4 V
+*      through 1 ohm (1e15 ohm otherwise), so V_GS is about -0.75 V (limit <= 1; DR-6, DR-18).
 * Each IREF/IREFC output is loaded like the mirror bank's input: IREF by a diode-connected PMOS
 * W=3u L=2u under its cascode (wide-swing, cascode gate on IREFC), IREFC by the cascode-bias
 * diode (PMOS W=0.6u L=2u, one fifth). The output current is read by a 0 V source in series.
@@ -23,8 +24,12 @@ XPB  IREFC IREFC VDD VDD sg13_lv_pmos w=0.6u l=2u
 .ends mirror_load
 
 * (a) held supply, zero-current start
+.include spice/weavosc_ref.spice
 VDDA vdda 0 {vdd}
 XA vdda 0 ia irefca weavosc_ref
+rfx xa.xcore.x fx 1e15
+rfxn xa.xcore.xn fx 1e15
+vfx fx 0 -0.4
 VMA ial ia 0
 XLA vdda ial irefca mirror_load
 .ic v(xa.vgn)=0 v(xa.xcore.vnc)=0 v(xa.xcore.x)=0 v(xa.xcore.xn)=0 v(xa.xcore.d1)=0 v(xa.xcore.d2)=0
@@ -44,9 +49,15 @@ XLC vddc icl irefcc mirror_load
 
 .control
 op
-let iref_op = i(VMA)
-let startup_off_pct = 100*(@n.xa.xcore.xms3.nsg13_lv_nmos[ids] + @n.xa.xcore.xms4.nsg13_lv_nmos[ids] + @n.xa.xcore.xms7.nsg13_lv_nmos[ids] + @n.xa.xcore.xms8.nsg13_lv_nmos[ids])/iref_op
+let iref_on = i(VMA)
+alter rfx = 1
+alter rfxn = 1
+op
+let iref_off = i(VMA)
+let startup_off_pct = 100*abs(op1.iref_on - iref_off)/iref_off
 print startup_off_pct
+alter rfx = 1e15
+alter rfxn = 1e15
 tran 0.1u 1.05m 0 0.1u
 let ia_ua = i(VMA)*1e6
 let ib_ua = i(VMB)*1e6

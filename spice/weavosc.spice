@@ -3,18 +3,20 @@
 *   Xdut VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 CLK weavosc
 * TRIM[6:0] is the static trim code (CMOS levels, higher code = higher
 * frequency, 64 = reset code). CLK is rail to rail and drives up to 50 fF.
+* the reference with its loop closed (weavosc_ref_core is a listed cell)
+.include weavosc_ref.spice
 .subckt weavosc VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 CLK
 * reference: I_REF = 2 uA sunk from IREF and from IREFC
 XREF VDD VSS IREF IREFC weavosc_ref
-* mirror bank: I_CH into each cap, I_TH into R_T, VBP for the comparator tails
-XMIR VDD VSS IREF IREFC CA CB VTH VBP weavosc_mirror
+* mirror bank: I_CH into each cap, I_TH into R_T; its gate line IREF biases the comparators
+XMIR VDD VSS IREF IREFC CA CB VTH weavosc_mirror
 * threshold resistor with the binary trim
 XRT VDD VSS VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 weavosc_rtrim
 * timing capacitors and resets
 XTIM VSS CA CB RSTA RSTB weavosc_timing
 * comparators: SA high when CA has reached V_TH, SB likewise for CB
-XCMPA VDD VSS CA VTH SA VBP weavosc_comp
-XCMPB VDD VSS CB VTH SB VBP weavosc_comp
+XCMPA VDD VSS CA VTH SA IREF weavosc_comp
+XCMPB VDD VSS CB VTH SB IREF weavosc_comp
 * SR latch: SA resets A and releases B, SB the reverse; CLK buffered
 XLAT VDD VSS SA SB RSTA RSTB CLK weavosc_latch
 .ends weavosc

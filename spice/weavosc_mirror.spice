@@ -30,7 +30,7 @@
 * has V_SD = V_SG,main - X, only 9 mV above its V_SDsat at fast (105 C, weak
 * inversion): it sets I_out/I_REF (which cancels), not I_TH/I_CH.
 *
-.subckt weavosc_mirror VDD VSS IREF IREFC ICHA ICHB ITH VBP
+.subckt weavosc_mirror VDD VSS IREF IREFC ICHA ICHB ITH
 
 * --- input (diode-connected through its cascode: gates on IREF = gate line) ---
 XMR   NR   IREF VDD VDD sg13_lv_pmos w=3u l=2u ng=1   ; unit main, input leg (R)
@@ -59,11 +59,7 @@ XMD1  VDD  VDD  VDD VDD sg13_lv_pmos w=3u l=2u ng=1   ; dummy, left row end
 XMD2  VDD  VDD  VDD VDD sg13_lv_pmos w=3u l=2u ng=1   ; dummy, right row end
 
 * --- cascode bias from IREFC ---
-XB1   NBC  IREFC VDD VDD sg13_lv_pmos w=0.9u l=2u ng=1  ; triode drop X = V_SD of mains: W 0.9u gives V_SD - V_SDsat about 60 mV at all corners (1u: 49 mV, 0.8u: 75 mV but VBPC 16 mV lower)
+XB1   NBC  IREFC VDD VDD sg13_lv_pmos w=0.7u l=2u ng=1  ; triode drop X = V_SD of the mains: 0.7u puts them 3 U_T above V_SDsat at slow (DR-14)
 XB2   IREFC IREFC NBC VDD sg13_lv_pmos w=10u l=0.5u ng=2 ; replica of the unit cascode (same size, source voltage and body)
 
-* --- exported gate line ---
-* IREF and VBP are one node electrically; a subcircuit can't join two ports, so a
-* short rppd link joins them (no DC current: VBP is gate load only).
-XRVBP IREF VBP VSS rppd w=0.5u l=1u                   ; about 0.66 kohm link
 .ends weavosc_mirror

@@ -24,7 +24,7 @@ def test_measurement_runs_keep_the_rows_point():
     lines = _lines(False)
     assert not any(l.startswith(".temp") for l in lines)
     assert not any(l.startswith(".param vdd=") for l in lines)
-    assert lines[-2] == ".param code=40"
+    assert ".param code=40" in lines and lines[-1] == ".end"
 
 
 def test_readback_off_the_asked_point_is_refused():

@@ -27,10 +27,14 @@ def row_params(environ):
             if k.startswith("SIGNOFF_") and k[len("SIGNOFF_"):] not in _SETTINGS and v != ""}
 
 
-def deck_text(bench, header, netlist, params):
+def deck_text(bench, header, netlist, params, temp_c=None):
+    """benches/BENCH.sp after signoff's header and cells, each of `params` as a
+    last .param (the last .param wins), and `.temp temp_c` if one is given."""
     lines = [f"weavosc {bench} bench run (written by weavosc/deckbench.py)",
              f".include {header}", f".include {netlist}", deck_body(bench)]
     lines += [f".param {k}={v}" for k, v in params.items()]
+    if temp_c is not None:
+        lines.append(f".temp {temp_c:g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -6,9 +6,12 @@ linear half-period line for 8 MHz, verifies the rounded code (and, when that
 misses by more than half a step, the neighbour toward 8 MHz, keeping the
 better), then measures the chosen code at the row's supply and temperature.
 
-Every run includes the same $SIGNOFF_HEADER (models, corner, seed) and
-$SIGNOFF_NETLIST (cells); trim runs append only `.temp 27` and `.param
-vdd=1.2`, every run only `.param code=N`, so all draw the same mismatch.
+Every run is one count of benches/count.sp (weavosc.count: the macro started
+as it oscillates, eight periods counted after the settling that the settle
+bench measures). Every run includes the same $SIGNOFF_HEADER (models, corner,
+seed) and $SIGNOFF_NETLIST (cells); trim runs append only `.param vdd=1.2`
+and `.temp 27`, every run only the count's own .params, so all draw the same
+mismatch.
 Each run reads its own temperature and supply back from the simulation
 (design review DR-8); the bench exits non-zero if one is not what it asked.
 
@@ -20,9 +23,10 @@ import os
 import pathlib
 import sys
 
-from . import trimline
+from . import count, trimline
+from .deckbench import deck_text
 from .figures import require
-from .spice import ROOT, SimulationError, deck_body, run_deck
+from .spice import SimulationError, run_deck
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.2
@@ -32,15 +36,12 @@ VDD_TOL_V = 1e-3
 
 
 def _deck(header, netlist, code, trim_point):
-    lines = ["weavosc trim bench run (written by weavosc/trimbench.py)",
-             f".include {header}",
-             f".include {netlist}",
-             deck_body("osc"),
-             f".param code={code}"]
+    params = count.params(code)
+    temp = None
     if trim_point:
-        lines += [f".temp {TRIM_TEMP_C:g}", f".param vdd={TRIM_VDD_V:g}"]
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+        params["vdd"] = f"{TRIM_VDD_V:g}"
+        temp = TRIM_TEMP_C
+    return deck_text("count", header, netlist, params, temp)
 
 
 class Bench:

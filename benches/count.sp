@@ -1,0 +1,46 @@
+weavosc count: the macro from its oscillating state, one 8-period count
+* start (design review DR-17): supply up, CA released at 0 V, CB held at 0 V by
+* its reset, latch resolved; the operating point is solved with these held
+* count: 8 whole periods from the first CLK rise after tsettle, which the
+* settle bench measures from this same start; tlate > 0 adds a late count
+.include spice/weavosc.spice
+.include benches/trimdrv.spice
+.param code=64 tsettle=0.3u tstop=1.6u tlate=0
+
+vdd vdd 0 {vdd}
+xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+cl clk 0 50f
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
+.ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
+* temperature, code and windows as nodes, read back (design review DR-8)
+btemp tsense 0 v = temper
+bcode csense 0 v = {code}
+bset wsense 0 v = {tsettle}
+blate lsense 0 v = {tlate}
+
+.tran 0.1n {tstop} 0 1n
+.save v(clk) v(vdd) i(vdd) v(tsense) v(csense) v(wsense) v(lsense)
+
+.control
+run
+meas tran vdd_v avg v(vdd) from=0 to=0.2u
+meas tran temp_c avg v(tsense) from=0 to=0.2u
+meas tran code avg v(csense) from=0 to=0.2u
+let vhalf = vdd_v/2
+let ts = v(wsense)[0]
+meas tran t_r1 when v(clk)=$&vhalf rise=1 td=$&ts
+meas tran t_r9 when v(clk)=$&vhalf rise=9 td=$&ts
+let freq_mhz = 8/(t_r9 - t_r1)/1e6
+echo "freq_mhz = $&freq_mhz"
+echo "temp_c = $&temp_c"
+echo "vdd_v = $&vdd_v"
+echo "code = $&code"
+let tl = v(lsense)[0]
+if tl > 0
+  meas tran l_r1 when v(clk)=$&vhalf rise=1 td=$&tl
+  meas tran l_r17 when v(clk)=$&vhalf rise=17 td=$&tl
+  let freq_late_mhz = 16/(l_r17 - l_r1)/1e6
+  echo "freq_late_mhz = $&freq_late_mhz"
+end
+.endc
+.end

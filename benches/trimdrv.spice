@@ -1,0 +1,26 @@
+* trimpins: the seven trim pins, each driven by the output stage of the kit's
+* sg13g2_buf_1 (design review DR-15); its input steps from code c0 to code c1
+* at tstep with tedge edges (a static code has c0 = c1), at the level {vdd}
+.subckt trimpins VDD VSS T0 T1 T2 T3 T4 T5 T6 c0=64 c1=64 tstep=1 tedge=100p
+va0 a0 VSS PWL(0 {vdd*(1-(floor(c0/1)-2*floor(c0/2)))} {tstep} {vdd*(1-(floor(c0/1)-2*floor(c0/2)))} {tstep+tedge} {vdd*(1-(floor(c1/1)-2*floor(c1/2)))})
+va1 a1 VSS PWL(0 {vdd*(1-(floor(c0/2)-2*floor(c0/4)))} {tstep} {vdd*(1-(floor(c0/2)-2*floor(c0/4)))} {tstep+tedge} {vdd*(1-(floor(c1/2)-2*floor(c1/4)))})
+va2 a2 VSS PWL(0 {vdd*(1-(floor(c0/4)-2*floor(c0/8)))} {tstep} {vdd*(1-(floor(c0/4)-2*floor(c0/8)))} {tstep+tedge} {vdd*(1-(floor(c1/4)-2*floor(c1/8)))})
+va3 a3 VSS PWL(0 {vdd*(1-(floor(c0/8)-2*floor(c0/16)))} {tstep} {vdd*(1-(floor(c0/8)-2*floor(c0/16)))} {tstep+tedge} {vdd*(1-(floor(c1/8)-2*floor(c1/16)))})
+va4 a4 VSS PWL(0 {vdd*(1-(floor(c0/16)-2*floor(c0/32)))} {tstep} {vdd*(1-(floor(c0/16)-2*floor(c0/32)))} {tstep+tedge} {vdd*(1-(floor(c1/16)-2*floor(c1/32)))})
+va5 a5 VSS PWL(0 {vdd*(1-(floor(c0/32)-2*floor(c0/64)))} {tstep} {vdd*(1-(floor(c0/32)-2*floor(c0/64)))} {tstep+tedge} {vdd*(1-(floor(c1/32)-2*floor(c1/64)))})
+va6 a6 VSS PWL(0 {vdd*(1-(floor(c0/64)-2*floor(c0/128)))} {tstep} {vdd*(1-(floor(c0/64)-2*floor(c0/128)))} {tstep+tedge} {vdd*(1-(floor(c1/64)-2*floor(c1/128)))})
+xn0 T0 a0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xp0 T0 a0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xn1 T1 a1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xp1 T1 a1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xn2 T2 a2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xp2 T2 a2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xn3 T3 a3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xp3 T3 a3 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xn4 T4 a4 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xp4 T4 a4 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xn5 T5 a5 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xp5 T5 a5 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xn6 T6 a6 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xp6 T6 a6 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends trimpins

@@ -1,0 +1,27 @@
+"""The count: eight whole periods of the macro from its oscillating state.
+
+benches/count.sp starts the macro as it oscillates (design review DR-17:
+supply up, CA released at 0 V, CB held, latch resolved) and counts eight whole
+periods from the first CLK rise after TSETTLE_S. The settle bench measures,
+from exactly that start, how far such a count lies from a long final value;
+the trim bench (and the model bench, release 0.3) count with these values.
+"""
+
+TSETTLE_S = 0.3e-6
+# the run ends after nine periods at the lowest frequency a count may meet
+# (code 40 of the slow process at 27 C, 1.2 V: about 5.9 MHz); a slower clock
+# leaves the count unmeasured, which fails the run
+F_LOWEST_HZ = 5.5e6
+TSTOP_S = TSETTLE_S + 9.5 / F_LOWEST_HZ
+# the settle bench's long final value: 16 periods from TLATE_S
+TLATE_S = 3.0e-6
+TSTOP_LATE_S = TLATE_S + 17.5 / 5.0e6  # code 0 at slow: 5.25 MHz
+
+
+def params(code, late=False):
+    """The .param values of one count at `code` (the late count too if `late`)."""
+    p = {"code": str(int(code)), "tsettle": f"{TSETTLE_S:.4g}",
+         "tstop": f"{TSTOP_S:.4g}", "tlate": "0"}
+    if late:
+        p.update(tstop=f"{TSTOP_LATE_S:.4g}", tlate=f"{TLATE_S:.4g}")
+    return p

@@ -1,0 +1,50 @@
+"""The settle bench (signoff command bench `settle`, design review DR-17).
+
+From exactly the start that the trim runs use (benches/count.sp, weavosc.count)
+it runs the macro long at codes 0, 64 and 127 and compares the eight-period
+count after TSETTLE_S with a 16-period count from TLATE_S.
+
+Prints settle_error_pct (the largest |f_count / f_late - 1| in percent over the
+three codes) and, for each code, settle_error_pct_cN and freq_mhz_cN.
+"""
+
+import os
+import pathlib
+import sys
+
+from . import count
+from .deckbench import deck_text
+from .figures import FigureError, require
+from .spice import SimulationError, run_deck
+
+CODES = (0, 64, 127)
+
+
+def main():
+    try:
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as exc:
+        print(f"settle bench: missing signoff setting {exc}", file=sys.stderr)
+        return 2
+    worst = 0.0
+    try:
+        for code in CODES:
+            figs = run_deck(deck_text("count", header, netlist, count.params(code, late=True)),
+                            workdir, f"settle_c{code}")
+            f8, flate, code_read = require(figs, ["freq_mhz", "freq_late_mhz", "code"])
+            if code_read != code:
+                raise SimulationError(f"ran code {code_read}, asked {code}")
+            err = 100.0 * abs(f8 / flate - 1.0)
+            worst = max(worst, err)
+            print(f"settle_error_pct_c{code} = {err:.6f}")
+            print(f"freq_mhz_c{code} = {flate:.6f}")
+    except (SimulationError, FigureError, OSError) as exc:
+        print(f"settle bench failed: {exc}", file=sys.stderr)
+        return 1
+    print(f"settle_error_pct = {worst:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
