@@ -7,17 +7,17 @@ CELLS   := weavosc_ref_core weavosc_mirror weavosc_rtrim
 OSC_RUN := build/signoff/weavosc.sim.osc/spec/osc/tt
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest layout signoff pending plots crossings clean
+.PHONY: sim test pytest layout extracted signoff pending plots crossings clean
 
 # the macro at tt, code 64: frequency, duty cycle, supply current, and a plot
 # of CLK and both capacitor ramps in build/
-sim: layout
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
 	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt build/plots/osc_tt.png \
 	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
 
 # pytest, the drawn cells, every sign-off configuration, then what is not met
-test: pytest layout signoff pending
+test: pytest extracted signoff pending
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -27,6 +27,12 @@ layout: $(CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py
 	klayout -zz -r $< -rd out=$@
+
+# signoff's extraction of each drawn cell (it checks LVS first), then the same
+# netlist with parallel fingers merged for the whole-circuit benches
+extracted: layout
+	for c in $(CELLS); do $(SIGNOFF) extract signoff/$$c.toml || exit 1; \
+	  $(PY) -m weavosc.extracted build/extracted/$$c.spice build/extracted/merged/$$c.spice || exit 1; done
 
 # wall time, cores and the summed CPU time of every signoff process and its
 # simulations (bash's times: children of this shell)
@@ -43,7 +49,7 @@ pending:
 	@cat signoff/pending
 
 # the committed plots, each from the run its caption names
-plots: layout
+plots: extracted
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
 	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt doc/plots/osc_tt.png \
 	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
@@ -51,7 +57,7 @@ plots: layout
 	  -rd png=doc/plots/layout_$$c.png || exit 1; done
 
 # the crossing corners, outside CI (doc/crossings.md)
-crossings: layout
+crossings: extracted
 	$(PY) -m weavosc.crossings
 
 clean:

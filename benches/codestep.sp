@@ -1,7 +1,5 @@
 weavosc codestep: the trim code changed while the clock runs (design review DR-15)
-* start as the trim runs start (benches/count.sp) at code {code}; at {tstep} the
-* drivers step the pins to {code1}; from 2 us after the step each of four whole
-* periods is compared with the new final frequency (8 periods from 3.2 us after it)
+* start as in count.sp at {code}; the pins step to {code1} at {tstep}
 .include spice/weavosc.spice
 .include benches/trimdrv.spice
 .param code=64 code1=0 tstep=0.5u

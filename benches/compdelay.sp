@@ -1,22 +1,11 @@
-* compdelay: comparator + latch delay at the real ramp, and the DR-2 headroom
-* The bias is the macro's own: weavosc_ref and weavosc_mirror give the gate line IREF (so the
-* delay follows I_REF over temperature, DR-3) and I_TH into weavosc_rtrim at
-* {code} (default 0, the highest V_TH), whose VTH node is comparator A's INN.
-* The bias chain settles for 1.5 us (V_TH behind its 2 pF filter) before the ramp.
-* Comparator A's INP ramps at {slope} (3.5 V/us, I_CH / C_eff at tt) from 0 V;
-* comparator B's INP is pulsed at the start to set the latch to "A charging".
-* The latch drives the real reset switches (weavosc_timing, caps held by
-* sources) and 50 fF on CLK.
-* Prints:
-*   vth_mv      V_TH at this code
-*   td_ns       INP crossing INN to RSTA crossing VDD/2 (comparator + latch)
-*   headroom_mv DR-2 rule at this V_TH, from the operating point with
-*               INP = INN = V_TH: VDD - (V_TH + slope*td + V_SG,in + V_SD,sat,tail + 50 mV)
-*   comp_idd_ua comparator A's supply current while the ramp is below INN
+weavosc compdelay: comparator and latch delay at the real ramp, and the DR-2 headroom
+* the macro's own bias chain (DR-3); V_TH from weavosc_rtrim at {code}, 0 = highest
+* the ramp starts after 1.5 us of bias settling (V_TH behind its 2 pF filter)
 .param code=0
 .param slope=3.5e6
 .param t0=1.5u
 VDD vdd 0 {vdd}
+* comparator A's own supply, for its current
 VDDA vdda 0 {vdd}
 .include spice/weavosc_ref.spice
 .include benches/trimdrv.spice
@@ -27,6 +16,7 @@ VCHB ichb 0 0.2
 XRT vdd 0 inn t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim
 * trim pins through kit-sized drivers (design review DR-15)
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
+* A ramps at {slope} (I_CH / C_eff at tt); B's pulse sets the latch to A charging
 VINA ina 0 PWL(0 0 {t0} 0 {t0 + 0.9/slope} 0.9)
 VINB inb 0 PWL(0 0.6 5n 0.6 8n 0)
 XCA vdda 0 ina inn sa iref weavosc_comp

@@ -1,7 +1,5 @@
-* compoffset: input offset of one weavosc_comp at V_TH = 0.20 V
-* VBP from a unit PMOS diode (W=3u L=2u) fed by an ideal 2 uA sink, as the
-* mirror bank sets it. INP swept slowly (DC) up through INN; offset_mv is the
-* INP at which OUT crosses VDD/2, minus INN, signed, in mV.
+weavosc compoffset: input offset of one weavosc_comp at V_TH = 0.20 V
+* VBP from a unit PMOS diode on an ideal 2 uA sink, as the bank's gate line
 .param vdd=1.2
 .param vinn=0.2
 VDD vdd 0 {vdd}

@@ -1,8 +1,6 @@
 weavosc count: the macro from its oscillating state, one 8-period count
-* start (design review DR-17): supply up, CA released at 0 V, CB held at 0 V by
-* its reset, latch resolved; the operating point is solved with these held
-* count: 8 whole periods from the first CLK rise after tsettle, which the
-* settle bench measures from this same start; tlate > 0 adds a late count
+* start as in steady oscillation (DR-17): CA released at 0 V, CB held by its reset, latch resolved
+* tsettle is what the settle bench measures from this same start; tlate > 0 adds a late count
 .include spice/weavosc.spice
 .include benches/trimdrv.spice
 .param code=64 tsettle=0.3u tstop=1.6u tlate=0

@@ -1,12 +1,5 @@
 weavosc lockup: the whole macro from both timing capacitors at VDD (DR-7)
-* Both caps start at VDD with the supply up (the operating point is solved with
-* them held there, then released): both comparators start high, the latch must
-* close both resets, and the oscillator must start. From 5 us on, each of four
-* whole periods is compared with the final frequency (eight whole periods from 7.2 us of the
-* 9 us run). Prints caps_settle_error_pct.
-* DR-12: a second timing block, its CA held at 0.45 V (the highest V_TH) with
-* RSTA low, gives the reset switch's off current: reset_leak_na and
-* reset_leak_pct (of I_CH = 4 uA).
+* both caps held at VDD for the operating point, then released
 .include spice/weavosc.spice
 .include benches/trimdrv.spice
 .param code=64
@@ -18,7 +11,7 @@ CL clk 0 50f
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
 .ic v(xdut.ca)={vdd} v(xdut.cb)={vdd}
 
-* DR-12 reset leakage probe
+* DR-12 reset leakage probe: CA of a second timing block at 0.45 V (the highest V_TH), RSTA low
 XTL 0 la lb 0 0 weavosc_timing
 VLA la 0 0.45
 VLB lb 0 0

@@ -1,9 +1,5 @@
 weavosc lockup_mid: the whole macro from a mid-rail latch (DR-7)
-* Both latch nodes start at VDD/2 with the supply up (the operating point is
-* solved with them held there, then released): the latch must fall to one side
-* by itself and the oscillator must start. From 5 us on, each of four
-* whole periods is compared with the final frequency (eight whole periods from 7.2 us of the
-* 9 us run). Prints mid_settle_error_pct.
+* both latch nodes held at VDD/2 for the operating point, then released
 .include spice/weavosc.spice
 .include benches/trimdrv.spice
 .param code=64

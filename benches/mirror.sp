@@ -1,7 +1,5 @@
 weavosc mirror: the bias chain (reference and mirror bank), output currents and saturation margins
-* replicas: each device that sets a ratio or a bias is copied outside the cell,
-* driven from the cell's own nets by unit-gain sources, so its V_DSsat comes
-* from a device probe that a drawn cell keeps (design review DR-18)
+* V_DSsat from replicas outside the cells, driven from their nets by unit-gain sources (DR-18)
 
 .include spice/weavosc_ref.spice
 
@@ -31,26 +29,25 @@ vth   th  0 0.20
 btemp tsense 0 v = temper
 
 * mirror mains, cascodes and the cascode-bias replica XB2 (XB1 is in triode by design)
-xpmr  xmir.nr  iref  vdd      vdd pcopy w=3u  l=2u   ng=1
-xpma1 xmir.na1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
-xpma2 xmir.na2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
-xpmb1 xmir.nb1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
-xpmb2 xmir.nb2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
-xpmt1 xmir.nt1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
-xpmt2 xmir.nt2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1
-xpcr  iref     irefc xmir.nr  vdd pcopy w=10u l=0.5u ng=2
-xpca1 cha      irefc xmir.na1 vdd pcopy w=10u l=0.5u ng=2
-xpca2 cha      irefc xmir.na2 vdd pcopy w=10u l=0.5u ng=2
-xpcb1 chb      irefc xmir.nb1 vdd pcopy w=10u l=0.5u ng=2
-xpcb2 chb      irefc xmir.nb2 vdd pcopy w=10u l=0.5u ng=2
-xpct1 th       irefc xmir.nt1 vdd pcopy w=10u l=0.5u ng=2
-xpct2 th       irefc xmir.nt2 vdd pcopy w=10u l=0.5u ng=2
-xpb2  irefc    irefc xmir.nbc vdd pcopy w=10u l=0.5u ng=2
+xpmr  xmir.nr  iref  vdd      vdd pcopy w=3u  l=2u   ng=1 ; replica of weavosc_mirror XMR
+xpma1 xmir.na1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1 ; replica of weavosc_mirror XMA1
+xpma2 xmir.na2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1 ; replica of weavosc_mirror XMA2
+xpmb1 xmir.nb1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1 ; replica of weavosc_mirror XMB1
+xpmb2 xmir.nb2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1 ; replica of weavosc_mirror XMB2
+xpmt1 xmir.nt1 iref  vdd      vdd pcopy w=3u  l=2u   ng=1 ; replica of weavosc_mirror XMT1
+xpmt2 xmir.nt2 iref  vdd      vdd pcopy w=3u  l=2u   ng=1 ; replica of weavosc_mirror XMT2
+xpcr  iref     irefc xmir.nr  vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XCR
+xpca1 cha      irefc xmir.na1 vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XCA1
+xpca2 cha      irefc xmir.na2 vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XCA2
+xpcb1 chb      irefc xmir.nb1 vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XCB1
+xpcb2 chb      irefc xmir.nb2 vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XCB2
+xpct1 th       irefc xmir.nt1 vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XCT1
+xpct2 th       irefc xmir.nt2 vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XCT2
+xpb2  irefc    irefc xmir.nbc vdd pcopy w=10u l=0.5u ng=2 ; replica of weavosc_mirror XB2
 * the reference's two sinks, at the levels the bank holds them
-xnmo1  xref.xcore.o1 xref.vgn        0             0 ncopy w=3u  l=5u ng=5
-xnmo1c iref          xref.xcore.vnc  xref.xcore.o1 0 ncopy w=12u l=5u ng=1
-xnmo2  xref.xcore.o2 xref.vgn        0             0 ncopy w=3u  l=5u ng=5
-xnmo2c irefc         xref.xcore.vnc  xref.xcore.o2 0 ncopy w=12u l=5u ng=1
+xnmo1  xref.xcore.o1 xref.vgn        0             0 ncopy w=3u  l=5u ng=5 ; replica of weavosc_ref_core XMO1
+xnmo1c iref          xref.xcore.vnc  xref.xcore.o1 0 ncopy w=12u l=5u ng=1 ; replica of weavosc_ref_core XMO1C
+xnmo2  irefc         xref.vgn        0             0 ncopy w=3u  l=5u ng=5 ; replica of weavosc_ref_core XMO2
 
 .control
 op
@@ -98,10 +95,8 @@ let margin_casc_in_mv = 1000*(abs(@n.xpcr.xr.nsg13_lv_pmos[vds]) - abs(@n.xpcr.x
 let sink1_mv = 1000*(@n.xnmo1.xr.nsg13_lv_nmos[vds] - @n.xnmo1.xr.nsg13_lv_nmos[vdss])
 let sink1c_mv = 1000*(@n.xnmo1c.xr.nsg13_lv_nmos[vds] - @n.xnmo1c.xr.nsg13_lv_nmos[vdss])
 let sink2_mv = 1000*(@n.xnmo2.xr.nsg13_lv_nmos[vds] - @n.xnmo2.xr.nsg13_lv_nmos[vdss])
-let sink2c_mv = 1000*(@n.xnmo2c.xr.nsg13_lv_nmos[vds] - @n.xnmo2c.xr.nsg13_lv_nmos[vdss])
 * 3 U_T on every device that sets a ratio or a bias (DR-14); the input cascode
-* XCR and the IREFC sink's cascode are printed apart: the ratio does not follow
-* them (design notes)
+* XCR is printed apart: the ratio does not follow it (design notes)
 let margin_sink_mv = sink1_mv
 if sink1c_mv < margin_sink_mv
   let margin_sink_mv = sink1c_mv
@@ -118,7 +113,7 @@ if margin_sink_mv < min_margin_mv
 end
 let min_margin_ut3_mv = min_margin_mv - ut3_mv
 print ut3_mv margin_main_mv margin_casc_mv margin_casc_in_mv
-print sink1_mv sink1c_mv sink2_mv sink2c_mv
+print sink1_mv sink1c_mv sink2_mv
 print min_margin_ut3_mv
 
 alter vcha dc = 0

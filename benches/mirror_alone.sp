@@ -1,6 +1,5 @@
 weavosc mirror_alone: the mirror bank alone, output ratio with every output at 0.45 V
-* ideal 2 uA sinks stand for the reference; the ratio magnitude is the figure,
-* since under mismatch it can fall either side of zero
+* ideal 2 uA sinks for the reference; magnitudes, since mismatch gives either sign
 
 vdd   vdd 0 {vdd}
 iref  iref  0 2u

@@ -1,10 +1,5 @@
 weavosc osc: whole macro at one trim code, frequency, duty cycle, supply current
-* The macro starts from a 100 ns supply ramp, settles for 1.6 us, and is
-* measured over the 8 whole clock periods that follow (at tt the frequency
-* is within 0.005% of its final value by 1.5 us). CLK drives the 50 fF bench load.
-* Prints: freq_mhz, duty_pct, idd_ua (supply current averaged over the same
-* whole periods), vth_mv (threshold), temp_c and vdd_v read from the simulation
-* itself (design review DR-8), code.
+* 100 ns supply ramp, 1.6 us settling, then 8 whole periods
 .include spice/weavosc.spice
 .include benches/trimdrv.spice
 .param code=64
@@ -14,7 +9,7 @@ Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
 CL clk 0 50f
 * trim pins through kit-sized drivers (design review DR-15)
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
-* the simulator's own temperature and the code, as node voltages
+* the simulator's own temperature and the code, as node voltages (DR-8)
 Btemp tsense 0 V = temper
 Bcode csense 0 V = {code}
 * smooth high indicator of CLK, for the duty cycle over whole periods

@@ -1,7 +1,6 @@
 weavosc refout: reference output compliance, IREF swept from 0.35 V to VDD - 0.35 V
 * IREFC held at VDD - 0.6 V, where the bank's cascode-bias diode sits
-* margins V_DS - V_DSsat at the sweep's low end come from replicas outside the
-* cell, driven from its nets (design review DR-18); DR-5 wants 3 U_T on M2
+* margins V_DS - V_DSsat at the sweep's low end from replicas driven from the cell's nets (DR-18)
 .include spice/weavosc_ref.spice
 
 .subckt pcopy d g s b w=8u l=2u ng=4
@@ -26,17 +25,17 @@ vc irefc 0 {vdd-0.6}
 btemp tsense 0 v = temper
 
 * replicas of M1, M2, M2C and the IREF sink (XMO1, XMO1C)
-xr1   xref.xcore.d1 xref.vgn       0             0 ncopy w=3u  l=5u ng=5
-xr2   xref.xcore.d2 xref.vgn       xref.xcore.s2 0 ncopy w=12u l=5u ng=20
-xr2c  xref.xcore.vgp xref.xcore.vnc xref.xcore.d2 0 ncopy w=18u l=5u ng=1
-xro1  xref.xcore.o1 xref.vgn       0             0 ncopy w=3u  l=5u ng=5
-xro1c iref          xref.xcore.vnc xref.xcore.o1 0 ncopy w=12u l=5u ng=1
+xr1   xref.xcore.d1 xref.vgn       0             0 ncopy w=3u  l=5u ng=5 ; replica of weavosc_ref_core XM1
+xr2   xref.xcore.d2 xref.vgn       xref.xcore.s2 0 ncopy w=12u l=5u ng=20 ; replica of weavosc_ref_core XM2
+xr2c  xref.xcore.vgp xref.xcore.vnc xref.xcore.d2 0 ncopy w=18u l=5u ng=1 ; replica of weavosc_ref_core XM2C
+xro1  xref.xcore.o1 xref.vgn       0             0 ncopy w=3u  l=5u ng=5 ; replica of weavosc_ref_core XMO1
+xro1c iref          xref.xcore.vnc xref.xcore.o1 0 ncopy w=12u l=5u ng=1 ; replica of weavosc_ref_core XMO1C
 * the PMOS mirror's mains MP1..MP3 and the cascode MP3C (MP1C's and MP2C's drains
 * are the loop's own nodes)
-xrp1  xref.xcore.p1 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4
-xrp2  xref.xcore.p2 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4
-xrp3  xref.xcore.p3 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4
-xrp3c xref.xcore.vnc xref.xcore.vpc xref.xcore.p3 vdd pcopy w=16u l=1u ng=4
+xrp1  xref.xcore.p1 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4 ; replica of weavosc_ref_core XMP1
+xrp2  xref.xcore.p2 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4 ; replica of weavosc_ref_core XMP2
+xrp3  xref.xcore.p3 xref.xcore.vgp vdd vdd pcopy w=8u l=2u ng=4 ; replica of weavosc_ref_core XMP3
+xrp3c xref.xcore.vnc xref.xcore.vpc xref.xcore.p3 vdd pcopy w=16u l=1u ng=4 ; replica of weavosc_ref_core XMP3C
 
 .control
 op

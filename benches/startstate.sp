@@ -1,22 +1,8 @@
-* startstate: weavosc_ref start-up from a zero-current state, a 1 ms supply ramp and a supply dip
-* Three independent copies in one transient (no shared node but ground):
-*  XA: supply held at {vdd}; zero-current initial state forced by .ic on its internal nodes
-*      (VGN, VNC and the start-up nodes X, XN at 0 V, VGP and VPC at VDD): prints iref_held_ua
-*      (mean over 40..50 us) and iref_held_start_us (time to 90% of it).
-*  XB: supply ramped linearly from 0 to {vdd} in 1 ms, then held: prints iref_ramp_ua (mean over
-*      the last 10 us, 1.04..1.05 ms).
-*  XC: supply held, from its operating point; dips to 0.4 V (100 ns edges) for 2 us at 20 us:
-*      prints iref_pre_dip_ua (mean over 15..20 us) and iref_dip_ua (mean over 90..100 us).
-* Under --samples each copy is its own mismatch draw, so XA, XB and XC read different I_REF.
-* (d) startup_off_pct = 100 * |I_REF - I_REF,off| / I_REF,off at XA's DC operating point, where
-*      I_REF,off has the start-up forced off: its injectors' gates X and XN pulled to -0.4 V
-*      through 1 ohm (1e15 ohm otherwise), so V_GS is about -0.75 V (limit <= 1; DR-6, DR-18).
-* Each IREF/IREFC output is loaded like the mirror bank's input: IREF by a diode-connected PMOS
-* W=3u L=2u under its cascode (wide-swing, cascode gate on IREFC), IREFC by the cascode-bias
-* diode (PMOS W=0.6u L=2u, one fifth). The output current is read by a 0 V source in series.
-* Max step 0.1 us: with 1 us, gear stopped on "timestep too small" (node d1) at the slow corner
-* where the ramped copy turns on at about 0.47 V; 0.1 us costs about 7 s for the whole run.
+weavosc startstate: weavosc_ref start-up from a zero-current state, a 1 ms supply ramp and a supply dip
+* three independent copies, no shared node but ground; under --samples each is its own mismatch draw
+* max step 0.1 us: 1 us stopped on 'timestep too small' at slow (design notes, release 0.1)
 
+* a stand-in for the mirror bank's input: unit diode under a cascode on IREF, a one-fifth diode on IREFC
 .subckt mirror_load VDD IREF IREFC
 XPL  PL   IREF  VDD VDD sg13_lv_pmos w=3u l=2u
 XPLC IREF IREFC PL  VDD sg13_lv_pmos w=3u l=1u
@@ -27,6 +13,7 @@ XPB  IREFC IREFC VDD VDD sg13_lv_pmos w=0.6u l=2u
 .include spice/weavosc_ref.spice
 VDDA vdda 0 {vdd}
 XA vdda 0 ia irefca weavosc_ref
+* start-up forced off for startup_off_pct: X and XN to -0.4 V through 1 ohm (DR-6, DR-18)
 rfx xa.xcore.x fx 1e15
 rfxn xa.xcore.xn fx 1e15
 vfx fx 0 -0.4

@@ -1,10 +1,5 @@
 weavosc startup: the clock 5 us after a supply ramp, against its final frequency
-* VDD rises linearly from 0 to {vdd} in {tramp} (the rows run 1 us and 10 us).
-* From 5 us after the ramp ends, each of the next four whole periods is
-* compared with the final frequency, taken over eight whole periods near the end of the run
-* (which ends 9 us after the ramp). Prints settle_error_pct (the largest
-* |f_period / f_final - 1| in percent), f_final_mhz and f_early_mhz (the first
-* of the four periods).
+* VDD from 0 to {vdd} in {tramp} (the rows run 1 us and 10 us)
 .include spice/weavosc.spice
 .include benches/trimdrv.spice
 .param code=64 tramp=1u

@@ -1,6 +1,5 @@
-* trimpins: the seven trim pins, each driven by the output stage of the kit's
-* sg13g2_buf_1 (design review DR-15); its input steps from code c0 to code c1
-* at tstep with tedge edges (a static code has c0 = c1), at the level {vdd}
+* trimpins: the seven trim pins, each through the output stage of the kit's sg13g2_buf_1 (DR-15)
+* inputs a0..a6 (bits inverted) step from code c0 to c1 at tstep; c0 = c1 for a static code
 .subckt trimpins VDD VSS T0 T1 T2 T3 T4 T5 T6 c0=64 c1=64 tstep=1 tedge=100p
 va0 a0 VSS PWL(0 {vdd*(1-(floor(c0/1)-2*floor(c0/2)))} {tstep} {vdd*(1-(floor(c0/1)-2*floor(c0/2)))} {tstep+tedge} {vdd*(1-(floor(c1/1)-2*floor(c1/2)))})
 va1 a1 VSS PWL(0 {vdd*(1-(floor(c0/2)-2*floor(c0/4)))} {tstep} {vdd*(1-(floor(c0/2)-2*floor(c0/4)))} {tstep+tedge} {vdd*(1-(floor(c1/2)-2*floor(c1/4)))})

@@ -1,35 +1,33 @@
 weavosc trimstep: V_TH over all 128 trim codes (DC)
-* weavosc_rtrim fed by an ideal I_TH = 4 uA into VTH; the seven TRIM pins are driven
-* by sources set from the code (VDD for a 1 bit, 0 V for a 0 bit). One DC sweep of
-* the code source walks all 128 codes in one run (DR-11: a DC deck instead of 128
-* transients).
-*
-* Why the V_TH step bounds the frequency step: each half period is
-*     t_half = C * V_TH / I_CH + t_d,     f = 1 / (2 * t_half),
-* and I_CH, C and t_d do not follow the code (the mirror, the caps and the
-* comparators don't see it; V_TH = I_TH * R_T(code)). With t_d > 0 the code moves
-* only the first term, so |d t_half| / t_half = (C*|dV_TH|/I_CH) / (C*V_TH/I_CH + t_d)
-* <= |dV_TH| / V_TH: the relative frequency step is at most the relative V_TH step.
-*
-* Prints:
-*   max_step_pct      max over c = 0..126 of |V(c+1) - V(c)| / V(c) * 100   (limit 1)
-*   worst_step_code   the lower code c of that pair
-*   min_step_pct      min over c of (V(c) - V(c+1)) / V(c) * 100: > 0 means V_TH falls
-*                     monotonically with the code
-*   vth_code0_mv, vth_code64_mv, vth_code127_mv    V_TH at codes 0, 64, 127
-*   rt_code64_kohm    R_T at the reset code, V_TH(64) / 4 uA
-* If the sweep does not hold 128 codes, nothing is printed.
+* one DC sweep of the code instead of 128 transients (DR-11); ideal I_TH = 4 uA into VTH
+* the relative frequency step is at most the relative V_TH step: I_CH, C and t_d > 0
+* do not follow the code (design notes)
 
 vdd   vdd  0 {vdd}
 vcode code 0 0
-* bit k of the code, at CMOS level (the code is rounded before the bits are taken)
-bt0 t0 0 v = {vdd} * (floor(floor(v(code)+0.5)/1)  - 2*floor(floor(v(code)+0.5)/2))
-bt1 t1 0 v = {vdd} * (floor(floor(v(code)+0.5)/2)  - 2*floor(floor(v(code)+0.5)/4))
-bt2 t2 0 v = {vdd} * (floor(floor(v(code)+0.5)/4)  - 2*floor(floor(v(code)+0.5)/8))
-bt3 t3 0 v = {vdd} * (floor(floor(v(code)+0.5)/8)  - 2*floor(floor(v(code)+0.5)/16))
-bt4 t4 0 v = {vdd} * (floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
-bt5 t5 0 v = {vdd} * (floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64))
-bt6 t6 0 v = {vdd} * (floor(floor(v(code)+0.5)/64) - 2*floor(floor(v(code)+0.5)/128))
+* bit k of the code, inverted, into the output stage of the kit's sg13g2_buf_1
+* (design review DR-15; the code is rounded before the bits are taken)
+bt0 a0 0 v = {vdd} * (1 - (floor(floor(v(code)+0.5)/1)  - 2*floor(floor(v(code)+0.5)/2)))
+bt1 a1 0 v = {vdd} * (1 - (floor(floor(v(code)+0.5)/2)  - 2*floor(floor(v(code)+0.5)/4)))
+bt2 a2 0 v = {vdd} * (1 - (floor(floor(v(code)+0.5)/4)  - 2*floor(floor(v(code)+0.5)/8)))
+bt3 a3 0 v = {vdd} * (1 - (floor(floor(v(code)+0.5)/8)  - 2*floor(floor(v(code)+0.5)/16)))
+bt4 a4 0 v = {vdd} * (1 - (floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32)))
+bt5 a5 0 v = {vdd} * (1 - (floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64)))
+bt6 a6 0 v = {vdd} * (1 - (floor(floor(v(code)+0.5)/64) - 2*floor(floor(v(code)+0.5)/128)))
+xn0 t0 a0 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xp0 t0 a0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xn1 t1 a1 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xp1 t1 a1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xn2 t2 a2 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xp2 t2 a2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xn3 t3 a3 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xp3 t3 a3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xn4 t4 a4 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xp4 t4 a4 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xn5 t5 a5 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xp5 t5 a5 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xn6 t6 a6 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xp6 t6 a6 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 ith   0 vth 4u
 
 xrt vdd 0 vth t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim

@@ -158,7 +158,7 @@ def casc_unit(cell, fing, strips, x, net_out=None, out_y=None):
     return drains
 
 
-# --- main row and cascode row ---
+# main row and cascode row
 xs = [-span0 + i * P for i in range(len(MAINS))]         # main origin of each slot
 trk_x = {}
 for i, (mn, cn) in enumerate(zip(MAINS, CASCS)):
@@ -204,7 +204,7 @@ via_stack(xr, yg, to3=True)
 box("m3", xr - 0.15, yr - 0.2, xr + 0.15, yg + 0.2)
 label("IREF", "m3", xr, (YM + YM + HM) / 2)
 
-# --- cascode bias at the right end ---
+# cascode bias at the right end
 xb = xs[-1] + P                                  # XB1 origin, one slot pitch on
 yb1 = YM + 1.0                                   # above the XB2 source bar with its gate head
 place(xb1, xb, yb1)
@@ -233,7 +233,7 @@ box("m1", xs[1] + DX + c_fing[0][0], IREFC_BUS[0], x_ic + 0.25, IREFC_BUS[1])
 box("v1", x_ic - 0.095, IREFC_BUS[0] + 0.035, x_ic + 0.095, IREFC_BUS[0] + 0.225)
 label("IREFC", "m2", x_ic, (YC + YC + HC) / 2)
 
-# --- wells and ties ---
+# wells and ties
 inner_x0 = xs[0] + m_act.left - 0.18 - 0.72                       # from the dummy's pSD
 inner_x1 = x_ic + 0.25 + 0.6
 inner_y0 = HEAD_C[0] - 0.18 - 0.4
@@ -270,7 +270,7 @@ box("psd", px0 - TW - 0.1, py0 - TW - 0.1, px0 + 0.1, py1 + TW + 0.1)
 box("psd", px1 - 0.1, py0 - TW - 0.1, px1 + TW + 0.1, py1 + TW + 0.1)
 label("VSS", "m1", (px0 + px1) / 2, py0 - TW / 2)
 
-# --- output ---
+# output
 gds = os.path.abspath(globals().get("out", "build/layout/weavosc_mirror.gds"))
 os.makedirs(os.path.dirname(gds), exist_ok=True)
 ly.write(gds)

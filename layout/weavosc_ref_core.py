@@ -1,18 +1,15 @@
 # weavosc_ref_core layout: K = 4 wide-swing cascode beta multiplier with start-up (IHP SG13G2)
-# klayout -zz -r layout/weavosc_ref_core.py -rd out=build/layout/weavosc_ref_core.gds [-rd png=...]
-# needs KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout for the SG13_dev PCells.
-#
-# Floor plan, bottom to top: the 7 x 7 K = 4 array (M1, M2, dummy ring) beside the output
-# sink array (MO1, MN4, MO2 units) with R_B above the sinks; the NMOS cascodes over the
-# array and the start-up NMOS beside them; the n-well with MS1, MS5 and the PMOS row.
-# Each row of devices gets its own Metal2 tracks (sources and drains below it, gates above);
-# Metal3 trunks join the tracks of one net across rows. Metal1 stays inside a device.
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#   klayout -zz -r layout/weavosc_ref_core.py -rd out=build/layout/weavosc_ref_core.gds [-rd png=FILE]
+# bottom to top: K = 4 array beside the sink array (R_B over it); cascodes and start-up; n-well.
+# each row of devices has its own Metal2 tracks (sources, drains below; gates above);
+# Metal3 trunks join one net's tracks across rows.
 import math
 import os
 import klayout.db as db
 import klayout.lay as lay
 
-# --- device sizes (spice/weavosc_ref_core.spice) ---
+# device sizes (spice/weavosc_ref_core.spice)
 UNIT_W, UNIT_L = 0.6, 5.0      # XM1 w=3u ng=5, XM2 w=12u ng=20, XMN4/XMO1/XMO2 w=3u ng=5 as unit fingers
 M1_UNITS, M2_UNITS = 5, 20     # K = 4
 SINK_UNITS = 5                 # XMO1, XMO2, XMN4: copies of M1
@@ -21,14 +18,13 @@ MS2_W, MS2_L = 0.6, 5.0        # XMS2, XMS6 w=0.6u l=5u
 MS3_W, MS3_L = 0.5, 1.0        # XMS3, XMS4, XMS7, XMS8 w=0.5u l=1u
 CAS_W, CAS_L = 18.0, 5.0       # XM1C, XM2C, XMN4C w=18u l=5u
 MO1C_W, MO1C_L = 12.0, 5.0     # XMO1C w=12u l=5u
-MO2C_W, MO2C_L = 8.0, 5.0      # XMO2C w=8u l=5u
 PU_W, PU_L, PU_UNITS = 2.0, 2.0, 4   # XMP1..3 w=8u l=2u ng=4 as units
 PC_W, PC_L, PC_NG = 16.0, 1.0, 4     # XMP1C..3C w=16u l=1u ng=4
 MP4_W, MP4_L = 0.8, 2.0        # XMP4 w=0.8u l=2u
 MSP_W, MSP_L = 0.15, 80.0      # XMS1, XMS5 w=0.15u l=80u
-RB_W, RB_L = 0.5, 77.0           # XRB rppd w=0.5u l=77u, drawn as equal strips in series
+RB_W, RB_L = 0.5, 77.0         # XRB rppd w=0.5u l=77u, drawn as equal strips in series
 
-# --- layers ---
+# layers
 ly = db.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
@@ -87,7 +83,7 @@ def tie(x1, y1, x2, y2, well, ext=0.0):
         box("m1", x1 + 0.11, y1 + 0.06 - ext, x2 - 0.11, y2 - 0.06 + ext)
 
 
-# --- PCells ---
+# PCells
 _cells = {}
 
 
@@ -102,7 +98,7 @@ def pcell(kind, w, l, ng=1):
     return _cells[key]
 
 
-# --- tracks (Metal2, horizontal) and trunks (Metal3, vertical) ---
+# tracks (Metal2, horizontal) and trunks (Metal3, vertical)
 TRACKS = []   # [net, y, [x...]]
 TRUNKS = []   # [net, x, [y...]]
 
@@ -197,15 +193,15 @@ def baseline(y_clear, below):
     return math.ceil((y_clear + 0.3 + 0.5 + TRACK_PITCH * (len(below) - 1) + 0.145) / 0.1 - 1e-9) * 0.1
 
 
-# ======================= floor plan =======================
+# floor plan
 PX, PY = 6.2, 4.0              # unit pitch in the two arrays
 AX0, AY0 = 2.5, 4.0            # main array, col 0 / row 0
-SX0 = 49.0                     # sink array, col 0
 X_BETWEEN = 46.5               # tie between the two arrays
-X_RIGHT = 93.0                 # right edge of the tie ring
+SX0 = X_BETWEEN + 2.5          # sink array, col 0
+X_RIGHT = round(SX0 + (SINK_UNITS + 1) * PX + UNIT_L + 0.68 + 1.15, 1)   # right edge of the tie ring
 Y_MID = 30.6                   # tie between the arrays and the cascodes
 
-# --- K = 4 array: 5 x 5 in common centroid, M1 on the centre and the four diagonal neighbours ---
+# K = 4 array: 5 x 5 in common centroid, M1 on the centre and the four diagonal neighbours
 M1_SITES = {(1, 1), (1, 3), (2, 2), (3, 1), (3, 3)}
 assert len(M1_SITES) == M1_UNITS and 25 - len(M1_SITES) == M2_UNITS
 rows = []
@@ -236,8 +232,8 @@ for r, row in enumerate(rows):
         trunk_at("D1", T_D1_A, row.ty("D1"))
     trunk_at("D2", T_D2_A, row.ty("D2"))
 
-# --- output sink array: rows MO1, MN4, MO2 of SINK_UNITS units, dummy ring ---
-SINK_ROWS = ["O1", "N4", "O2"]
+# output sink array: rows MO1, MN4, MO2 of SINK_UNITS units, dummy ring
+SINK_ROWS = ["O1", "N4", "IREFC"]
 srows = []
 for r in range(len(SINK_ROWS) + 2):
     row = Row(AY0 + r * PY, ["VSS", "DRN"], ["BRK_L"])
@@ -252,7 +248,7 @@ for r in range(len(SINK_ROWS) + 2):
     srows.append(row)
 XS = SX0 + 3 * PX
 T_BRKL_S = XS + 0.9
-T_SNK = {"O1": XS + 1.6, "N4": XS + 2.3, "O2": XS + 3.0}
+T_SNK = {"O1": XS + 1.6, "N4": XS + 2.3, "IREFC": XS + 3.0}
 for r, row in enumerate(srows):
     track("VSS", row.ty("VSS"), X_RIGHT - 0.25)
     via1(X_RIGHT - 0.25, row.ty("VSS"))
@@ -261,7 +257,7 @@ for r, row in enumerate(srows):
         net = SINK_ROWS[r - 1]
         trunk_at(net, T_SNK[net], row.ty(net))
 
-# --- R_B: equal rppd strips in series, lying over the sink array, a dummy strip above and below ---
+# R_B: equal rppd strips in series, lying over the sink array, a dummy strip above and below
 # as few strips as fit: each joint adds two heads of 35 ohm*um / w (11 strips cost 5% of I_REF)
 RB_X0, RB_Y0, RB_PITCH = 50.5, srows[-1].y0 + 1.8, 1.4
 RB_STRIPS = math.ceil(RB_L / (X_RIGHT - 1.4 - RB_X0) - 1e-9)
@@ -298,16 +294,15 @@ for i in range(RB_STRIPS + 2):
     else:
         box("m1", end.left, end.bottom, end.right, Y_MID + 0.3)
 
-# --- cascode row: NMOS cascodes, sources and drains down to the channel tracks ---
-CAS_BELOW = ["D1", "D2", "N4", "O1", "O2", "BRK_L", "VGP", "VPC", "S2"]
+# cascode row: NMOS cascodes, sources and drains down to the channel tracks
+CAS_BELOW = ["D1", "D2", "N4", "O1", "IREFC", "BRK_L", "VGP", "VPC", "S2"]
 Y_CAS = baseline(Y_MID + 0.5, CAS_BELOW)
 cas = Row(Y_CAS, CAS_BELOW, ["VNC"])
-CX0, CPX = 3.0, max(CAS_L, MO1C_L, MO2C_L) + 2.6
+CX0, CPX = 3.0, max(CAS_L, MO1C_L) + 2.6
 cas.add("nmos", MO1C_W, MO1C_L, 1, CX0 + 0 * CPX, ["O1", None], "VNC", "MO1C")
 cas.add("nmos", CAS_W, CAS_L, 1, CX0 + 1 * CPX, ["N4", "VPC"], "VNC", "MN4C")
 cas.add("nmos", CAS_W, CAS_L, 1, CX0 + 2 * CPX, ["D1", "BRK_L"], "VNC", "M1C")
 cas.add("nmos", CAS_W, CAS_L, 1, CX0 + 3 * CPX, ["D2", "VGP"], "VNC", "M2C")
-cas.add("nmos", MO2C_W, MO2C_L, 1, CX0 + 4 * CPX, ["O2", None], "VNC", "MO2C")
 cas.draw()
 # array trunks up into the channel
 trunk_at("BRK_L", T_BRKL_A, cas.ty("BRK_L"))
@@ -324,7 +319,7 @@ next(t for t in TRUNKS if t[0] == "S2" and t[1] == T_S2_R)[2].append(rb_s2.y)
 via1(T_S2_R, rb_s2.y)
 box("m2", T_S2_R - 0.21, rb_s2.y - 0.21, T_S2_R + 0.21, rb_s2.y + 0.21)
 
-# --- start-up NMOS and M5 ---
+# start-up NMOS and M5
 su = Row(Y_CAS + 4.6, ["VSS", "VNC", "X", "XN", "BRK_L", "VGP", "VPC"], ["VNC", "BRK_L", "X", "XN"])
 UX0 = 52.0
 su.add("nmos", M5_W, M5_L, 1, UX0, ["VSS", "VNC"], "VNC")
@@ -336,7 +331,7 @@ su.draw()
 track("VSS", su.ty("VSS"), X_RIGHT - 0.25)
 via1(X_RIGHT - 0.25, su.ty("VSS"))
 
-# --- n-well: MS1, MS5, then the PMOS row ---
+# n-well: MS1, MS5, then the PMOS row
 Y_TOP_N = math.ceil((cas.top() + 0.5) / 0.1) * 0.1    # substrate tie under the n-well
 Y_NW = Y_TOP_N + 1.3
 P_X0 = 2.5
@@ -392,7 +387,7 @@ for row in (p1, p2, p3):
     track("VDD", row.ty("VDD"), 1.25)
     via1(1.25, row.ty("VDD"))
 
-# --- ties ---
+# ties
 tie(0.5, 0.3, X_RIGHT, 0.8, False)
 tie(0.5, Y_MID, X_RIGHT, Y_MID + 0.5, False)
 tie(0.5, Y_TOP_N, X_RIGHT, Y_TOP_N + 0.5, False)
@@ -414,7 +409,7 @@ for row in (p1, p2, p3):
         b = b + a
     box("psd", b.left - 0.3, b.bottom - 0.3, b.right + 0.3, b.top + 0.3)
 
-# --- draw tracks and trunks ---
+# draw tracks and trunks
 for net, y, xs in TRACKS:
     box("m2", min(xs) - 0.2, y - 0.14, max(xs) + 0.2, y + 0.14)
 for net, x, ys in TRUNKS:
@@ -422,12 +417,14 @@ for net, x, ys in TRUNKS:
         via2(x, y)
     box("m3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
 
-# --- ports ---
+# ports
 label("m1t", "VSS", 0.75, 15.0)
 label("m1t", "VDD", 1.25, Y_NW + 5.0)
-mo1c, mo2c = cas.placed["MO1C"], cas.placed["MO2C"]
+mo1c = cas.placed["MO1C"]
 label("m1t", "IREF", mo1c[1].center().x, mo1c[1].center().y)
-label("m1t", "IREFC", mo2c[1].center().x, mo2c[1].center().y)
+# IREFC ends at its trunk: an M2 pad there for the port (M2.d area)
+box("m2", T_SNK["IREFC"] - 0.4, cas.ty("IREFC") - 0.14, T_SNK["IREFC"] + 0.4, cas.ty("IREFC") + 0.14)
+label("m2t", "IREFC", T_SNK["IREFC"], cas.ty("IREFC"))
 label("m2t", "BRK_D", min(x for t in TRACKS if t[0] == "BRK_D" for x in t[2]), p3.ty("BRK_D"))
 label("m2t", "BRK_L", T_BRKL, cas.ty("BRK_L"))
 

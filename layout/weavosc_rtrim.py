@@ -101,7 +101,7 @@ def contacts_col(x, y1, y2):
         box("cont", x - 0.08, y + i * 0.36 - 0.08, x + 0.08, y + i * 0.36 + 0.08)
 
 
-# --- switch row: XN0..XN6, node Sk between XNk and XNk+1 ---
+# switch row: XN0..XN6, node Sk between XNk and XNk+1
 # nmos PCell: active from its origin, w/ng tall; metal1 source/drain strips 0.16 wide at a pitch of
 # l + 0.38 (even strips source, odd strips drain). Gates are joined by a poly bar below, sources by
 # metal1 above, drains by metal2 above that.
@@ -146,7 +146,7 @@ for k, (w, ng) in enumerate(SW):
 track0 = grid(max(y_node.values()) + 1.0)
 Y_RES = grid(track0 + 6 * TRACK_P + 1.8)      # bottom of every strip body
 
-# --- resistor strips: segments 0..3, then the matched array between two dummies ---
+# resistor strips: segments 0..3, then the matched array between two dummies
 # strip i sits at x = xs[i]; heads from the PCell: metal1 0.02..0.98 wide, 0.13..0.43 beyond the body.
 # The netlist's lengths are drawn to the 5 nm grid (at most 2.5 nm, 0.6 ohm, off).
 L_RS = [grid(l) for l in L_RS]
@@ -203,7 +203,7 @@ for (a, e), b in zip(chain, array[1:]):
     if k:
         tap[k] = [p]
 
-# --- p+ substrate tie ring, VSS ---
+# p+ substrate tie ring, VSS
 rx1, ry1 = RX1, RY1
 rx2 = grid(max(g_node[6] + 1.0, x_dr + 2.5))                       # inner corner, upper right
 ry2 = grid(Y_RES + L_FIX + 1.7)
@@ -235,7 +235,7 @@ for e in (0, 1):
     x, y = head(x_dr, L_FIX, e)
     wire("m1", x, y, rx2 + c, y)
 
-# --- metal3 channel: node Sk from its switch gap to its resistor taps ---
+# metal3 channel: node Sk from its switch gap to its resistor taps
 for k in range(7):
     yk = track0 + TRACK_P * k
     wire("m2", g_node[k], y_node[k], g_node[k], yk)
@@ -248,14 +248,14 @@ for k in range(7):
         xs.append(tx)
     wire("m3", min(xs), yk, max(xs), yk)
 
-# --- VDD: n-well strip with an n+ tie along the bottom, labelled strap ---
+# VDD: n-well strip with an n+ tie along the bottom, labelled strap
 box("nwell", rx1, 0.0, rx2 + RING_W, 1.9)
 box("activ", rx1 + 0.5, 0.6, rx2 + RING_W - 0.5, 1.3)
 contacts_row(rx1 + 0.6, rx2 + RING_W - 0.6, 0.95)
 box("m1", rx1 + 0.5, 0.7, rx2 + RING_W - 0.5, 1.2)
 label("m1", "VDD", rx1 + 1.0, 0.95)
 
-# --- filter cap: MIM to the right of the ring; metal5 plate to VSS, top plate to VTH ---
+# filter cap: MIM to the right of the ring; metal5 plate to VSS, top plate to VTH
 X_CAP, Y_CAP = grid(rx2 + RING_W + CAP_GAP), 5.6               # lower left of the MIM
 place("cmim", {"w": "%gu" % CF_W, "l": "%gu" % CF_L}, X_CAP, Y_CAP)
 box("m5", rx2, Y_CAP + 1.0, X_CAP, Y_CAP + CF_L - 1.0)

@@ -1,8 +1,5 @@
-* weavosc: trimmed 8 MHz relaxation oscillator, top level (instances only).
-* Not a listed cell: decks .include it and instantiate
-*   Xdut VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 CLK weavosc
-* TRIM[6:0] is the static trim code (CMOS levels, higher code = higher
-* frequency, 64 = reset code). CLK is rail to rail and drives up to 50 fF.
+* weavosc: trimmed 8 MHz relaxation oscillator, top level (instances only)
+* not a listed cell: decks .include it
 * the reference with its loop closed (weavosc_ref_core is a listed cell)
 .include weavosc_ref.spice
 .subckt weavosc VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 CLK

@@ -169,3 +169,367 @@ block, and are not kept.
     still exits non-zero on a wrong point, as DR-8 asks. Run: `signoff run
     signoff/weavosc.toml` (second whole run, faults: 0 of 1), then `signoff run
     signoff/weavosc.toml --only faults` (1 of 1).
+
+## Reasoning moved from the netlists and decks (release 0.2)
+
+In release 0.2 the netlists and decks were cut down to short labels. The longer
+reasoning in their comments moved here, one subsection per file, with every
+figure as it stood. A run is named only where the comment named one. Figures
+that stood in the release 0.1 netlists were measured before the DR-14 size
+changes (MP4, XB1, XMO2C); where a device has changed size since, this is said,
+and such figures have not been re-measured for this section.
+
+### spice/weavosc.spice
+
+The top is not a listed cell: decks `.include` it and instantiate
+`Xdut VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 CLK weavosc`. TRIM[6:0]
+is the static trim code (CMOS levels, higher code = higher frequency, 64 = reset
+code). CLK is rail to rail and drives up to 50 fF.
+
+### spice/weavosc_comp.spice
+
+- **Bias and load.** INP is the timing-cap ramp (about 3.5 V/us from 0 V), INN
+  the threshold V_TH (0.15..0.45 V). All bias comes from the VBP pin, which the
+  top wires to the mirror bank's gate line IREF, the gate of the bank's unit
+  PMOS (W=3u L=2u carries I_REF = 2 uA). So the delay follows I_REF (DR-3).
+  Supply current is 4 uA of tail, plus 4 uA in the second stage only while OUT
+  is high (a few ns a period).
+- **Signal path.** The mirror diode is on the INP side (Y) and the output node X
+  on the INN side. While the ramp is below V_TH, X rests near VSS. When INP
+  passes INN, X rises through the second stage's threshold (about one NMOS
+  V_GS). The NMOS common-source stage then pulls OB down with a current that
+  grows exponentially, so OB falls fast, and an inverter restores the polarity
+  and gives the latch a sharp rail-to-rail OUT. The resting level of X does not
+  depend on INN, so the delay does not follow V_TH (the trim code). X slewing
+  from VSS to the switching level, driven by the pair's differential current
+  gm*(INP-INN), sets the delay: t ~ sqrt(2*C_X*V_sw/(gm*slope)).
+- **Input pair.** 16u x 0.5u = 8 um^2 each (DR-4). W/L = 32 puts 2 uA in weak
+  inversion: gm about 50 uS and V_SG about 0.43 V at slow, -20 C (DR-2
+  headroom). 8u x 1u needs 0.47 V, and wider pairs gain < 20 mV and load X more.
+  With 4 fingers, X sits on two inner drain stripes (C_X sets the delay).
+- **Mirror load.** W=2u L=1u (2 um^2, sigma V_T about 2.8 mV). Its V_GS at 2 uA
+  must stay low enough to keep M1 saturated at the lowest V_TH:
+  V_Y <= INN + V_SG,in - V_SD,sat,in, which for INN = 0.15 V is <= 0.28 V at
+  fast (105 C) and 0.40 V at tt. This size gives 0.21 / 0.30 / 0.38 V at
+  fast / tt / slow. A long, narrow load had lower offset but put M1 in triode:
+  the comparator was slower and its delay followed V_TH (release 0.1 notes 12
+  and 13).
+- **Second stage.** The NMOS 2u/0.5u switches close to the balance level of X,
+  for a systematic offset of +0.4..+1.2 mV over the corners. 1u/0.5u gave +3 mV;
+  3u/0.5u gave -1..+0.3 mV but loaded X more.
+
+### spice/weavosc_latch.spice
+
+- **Function.** Q = NOR(SB, QB) and QB = NOR(SA, Q) (cross-coupled NOR latch);
+  RSTA = NOT QB and RSTB = NOT Q, so both NOR outputs are low when
+  SA = SB = 1. SA high gives RSTA = 1 (cap A held) and RSTB = 0 (cap B charges).
+  SB high does the reverse. With both low the latch holds, and with both high
+  RSTA = RSTB = 1: both caps are held, and the latch never releases both
+  (DR-7). CLK is Q through two inverters (50 fF). QB drives an equal dummy
+  inverter, so both latch nodes see the same load and switch alike.
+- **No Schmitt trigger.** The NOR inputs take the comparators' slow edges
+  directly. The NOR's NMOS starts the flip when SA or SB passes about V_Tn,
+  and the cross-coupling then regenerates.
+- **Deliberate asymmetry.** The Q-side NOR's PMOS pair is 10% wider (1.1u
+  against 1.0u). After SA = SB = 1, when both fall together (or from a
+  mid-rail start), Q wins and the latch settles to RSTA = 1, RSTB = 0 (A held,
+  B charges) rather than hanging metastable in noiseless simulation. The
+  stronger pull-up speeds only the Q rising edge, by a few ps; the duty cycle
+  is not skewed measurably.
+- **Dropped.** The reset-driver comment gave each driver's load as 10..20 fF,
+  with no run named. The gate each one drives is a reset switch of W = 1.6 um,
+  L = 0.13 um (weavosc_timing), so the figure was not carried.
+
+### spice/weavosc_mirror.spice
+
+- **Outputs.** ICHA and ICHB carry 4 uA each into the timing caps (node
+  0 V .. V_TH + 50 mV). ITH carries 4 uA into weavosc_rtrim (node
+  V_TH = 0.15 .. 0.45 V). IREFC (2 uA, sunk by weavosc_ref) is the cascode
+  gate line, which the benches call VBPC.
+- **Unit main device.** sg13_lv_pmos W=3u L=2u (6 um^2, the DR-4 mismatch
+  floor). It carries 2 uA at V_SG about 0.51 V at tt (moderate inversion),
+  with V_SDsat (PSP vdss) 0.16..0.21 V. The unit cascode is wide and short, in
+  weak inversion, with V_SG near V_T and V_SDsat about 0.1 V.
+- **Placement.** Positions 1..9 of the row D A1 T1 B1 R B2 T2 A2 D: A (2,8),
+  T (3,7), B (4,6) and R (5) share the centroid 5. XB1 and XB2 sit beside the
+  row and need no matching to it.
+- **Cascode bias.** IREFC flows through XB1 (a narrow copy of the main unit,
+  gate at IREFC, held in triode) and XB2 (a replica of the unit cascode, diode
+  connected). XB1's drop X tracks the mains' V_SDsat over process and
+  temperature, since the triode drop of a long device follows V_GS - V_T in
+  strong inversion and U_T in weak inversion. XB2 replicates the cascodes'
+  V_SG with the same source voltage and body effect, so every main unit gets
+  V_SD = X.
+- **Release 0.1 sizing (XB1 w=0.9u, changed since).** 0.9u was sized for a
+  V_SD - V_SDsat of about 60 mV in the mains at slow (1.08 V, -20 C), and the
+  netlist comment gave about 60 mV at all corners (1u: 49 mV; 0.8u: 75 mV but
+  VBPC 16 mV lower). That sizing left the outputs the most headroom, with an
+  output compliance of about VDD - 0.33 V. Its limits, from the mirror bench:
+  VBPC = VDD - X - V_SG,casc was 0.371 V at slow, against the about 0.35 V the
+  reference's IREFC sink needs. The input cascode XCR has V_SD = V_SG,main - X,
+  and had only 9 mV above its V_SDsat at fast (105 C, weak inversion). DR-14
+  asks for 3 U_T, so XB1 is now 0.7u, which puts the mains 3 U_T above V_SDsat
+  at slow. None of these 0.9u figures was re-measured for 0.7u here.
+- **Why XCR's margin is printed apart** (mirror bench, margin_casc_in_mv). XCR
+  sets I_out/I_REF, which cancels, and not I_TH/I_CH.
+- **Dropped as wrong.** The header said VBP (the main gate line) was exported
+  for the comparator tails. The mirror has had no VBP port since DR-13: the
+  top wires IREF itself to the comparators' VBP pins.
+
+### spice/weavosc_ref_core.spice
+
+- **Current and sinks.** I_REF = 2 uA at tt, in moderate inversion:
+  I ~ n*U_T*ln(K)/R_B, rising with temperature. IREF and IREFC are two NMOS
+  cascode sinks of I_REF each, which the header gave as saturated down to
+  0.35 V at slow. DR-14 measured the sink cascode below V_DSsat at 0.35 V at
+  tt (-48 mV) and fast (-171 mV) in release 0.1.
+- **Supply.** 4 legs of I_REF come from VDD (the M1, M2, M5 and MP4 legs), plus
+  the two sinks: 6 legs, 12.07 uA at tt with the start-up's 26 nA (refout,
+  legs_total_ua). The figure stood in the release 0.1 netlist, before MP4 and
+  XMO2C changed.
+- **Loop.** The positive loop is VGN -> M2 -> M2C -> VGP -> MP1 -> MP1C -> VGN.
+  BRK_D (drain of MP1C) and BRK_L (VGN) are the two ends of its one wire.
+- **Units.** The unit NMOS finger is w=0.6u l=5u (W/L 0.12). At tt, M1
+  (5 units) has gm/Id 12 /V (IC about 3) and M2 (20 units) 19 /V (IC about
+  0.8), both in moderate inversion. Positive loop gain 0.57..0.63.
+- **Known and accepted.** The diode-side cascodes M1C (tt, fast) and MP2C
+  (fast) run below their V_DSsat, because each one's drain is at the diode's
+  own gate. M1 and MP2 stay saturated, which is what matters.
+- **R_B.** rppd, 154 squares, about 40 kohm at tt.
+- **NMOS cascodes.** They are 6x the small device's W/L at the same long L as
+  the units. The halo-implanted lv NMOS has a lower V_th at long L, which lifts
+  the cascode sources (V_DS of M1 and M2) by about 65 mV over an L = 1 um
+  cascode of the same W/L. They are one finger, since 3 um fingers (ng=6) raise
+  V_th and cost M2 about 38 mV. M2 V_DS - V_DSsat: 103 mV tt, 91 mV slow,
+  145 mV fast (3 U_T: 78, 65, 98 mV); see release 0.1 note 2.
+- **M5.** One unit, one fifth of M1: the step from 1/4 to 1/5 leaves margin
+  that absorbs the cascodes' body effect.
+- **PMOS cascodes and MP4 (MP4 changed since).** With the PMOS cascodes at 4x
+  the top device's W/L and short L, and MP4 at one fifth of MP1 (w=1.6u,
+  release 0.1), MP1..MP3 kept a V_SD - V_DSsat of 27 mV (slow) .. 66 mV (fast).
+  A narrower cascode left them at the edge. MP4 is now w=0.8u, one tenth of
+  MP1, which lifts MP1..MP3 to V_SD - V_SDsat >= 3 U_T (DR-14).
+- **Output sinks (XMO2C changed since).** A cascode smaller than M1C (4x M1's
+  W/L against 6x) leaves the cascode itself more V_DS at the 0.35 V output low
+  end (slow corner). The header called both sink cascodes 4x. XMO2C (on
+  IREFC) is now w=8u (DR-14), about 2.7x M1's W/L; XMO1C (on IREF) stays 4x.
+- **Start-up pull-ups.** MS1 (and MS5 for XN) is a weak pull-up of X, long and
+  narrow. With its gate on VGN it is fully on (V_SG = VDD) while VGN is low. At
+  the operating point V_SG = VDD - VGN, so it wastes only about 26 nA at tt
+  (9 nA slow, 43 nA fast), against 71 nA with the gate on VSS.
+- **Start-up senses.** MS2 senses VGN: a one-unit copy of M1, with 0.4 uA at
+  the operating point, far more than MS1, so X sits at a few mV. MS5 and MS6
+  give the same sense of VNC on a second node, XN. Either node high fires the
+  start-up, so a charged but floating VGN with the cascodes off (VNC low) still
+  starts it. These are two single sense devices, not one cascoded stack: the
+  stacked sense's middle node sat at about 1 mV of V_DS, and the
+  whole-oscillator transient stopped with 'timestep too small' in 3 of 16 fast
+  samples, against 0 of 16 without it. The header cited the release 0.1 design
+  notes for this.
+- **Start-up injectors.** When fired, MS3, MS4 (from X) and MS7, MS8 (from XN)
+  pull VGP and VPC down into VGN: every PMOS leg turns on and the NMOS side
+  gets the current. Their sources are on VGN, not VSS: at the operating point
+  V_GS is about -0.3 V (X and XN near 0, VGN about 0.35 V), so their leakage
+  is far below 1% of I_REF even at fast (release 0.1 note 3).
+- **Corrected.** The K = 4 pair was "drawn later in common centroid". It is now
+  drawn (layout/weavosc_ref_core.py).
+
+### spice/weavosc_rtrim.spice
+
+- **Values.** R_8 = 50 kohm (8 MHz at tt), R_FIX = 0.78 R_8 = 39.0 kohm and
+  R_LSB = 0.42% R_8 = 210 ohm (DR-1). TRIMk high (CMOS, VDD) closes the NMOS
+  switch across segment k (2^k R_LSB).
+- **rppd fit.** The rppd has its bulk pin on VSS. At tt, an rppd of w = 1u
+  measures R = 70 ohm + 256.9 ohm/um * l: two ends of 35 ohm each and a sheet
+  of 260 ohm/sq over w + 6 nm. Every segment is sized net of its ends from
+  that fit and checked by simulation (w = 1u, l >= 0.5u).
+- **Segments.** Segments 4..6 are series copies of one 3360 ohm unit, so the
+  63 -> 64 carry rests on matched units. Segments 0..3 are single strips.
+  R_FIX is six 6.5 kohm strips, folded in layout.
+- **Order, from VSS up:** seg0, seg1, ..., seg6, then R_FIX to VTH. All
+  switches sit below R_FIX, where their source voltage is lowest (at most
+  about 0.11 V), so closed switches keep V_GS near VDD. With the LSB at the
+  bottom and the MSB on top, an open MSB (codes 0..63, where the fast process
+  trims) has its switch's source on the open lower segments. Its off V_GS is
+  then negative and its 105 C leakage falls. The closed switches' gate current
+  (about 1 nA per 10 um at ff, 105 C, 1.32 V) reaches VSS through small
+  segments only (release 0.1 notes 9 and 10).
+- **Switch widths.** The switches are lv NMOS at l = 0.13u, the minimum,
+  because lv NMOS leak more at longer l (halo). Bits 0..3 are W = 40u (about
+  19 ohm at slow), where leakage across small segments doesn't matter. Bit 4
+  is W = 30u (26 ohm) and bits 5 and 6 are W = 20u (38 ohm): narrower where an
+  open switch's leakage across a large segment counts (ff, 105 C).
+- **Figures.** The closed switches total 0.39% of R_T at slow at code 127
+  (limit 0.5%). The largest step is 0.61% at slow (code 111 -> 112), so the
+  63 -> 64 carry is below it (limit 0.8%). At ff, 105 C, codes 0..23 (where ff
+  trims), switch leakage moves R_T -0.05..-0.08% from 27 C; with all switches
+  30u and the MSB at the bottom it was -0.17%.
+- **Threshold filter** (2 pF cap_cmim, 36.5 um x 36.5 um). Each comparator's
+  input pair couples its tail, which follows the ramp and then falls at reset,
+  into VTH through C_gs. Without a filter, V_TH swung from 0.168 to 0.229 V
+  around its 0.209 V mean, and the frequency at tt, code 64 was 3.6% lower than
+  with it. 2 pF (tau = R_T * C = 105 ns at code 64) leaves 2.9 mV of ripple;
+  4 pF moved the frequency by only 0.15% more (release 0.1 note 17).
+
+### spice/weavosc_timing.spice
+
+- **Principle.** I_CH = 4 uA from the mirror bank charges CA and CB in turn. A
+  high RSTA (RSTB) discharges CA (CB) and holds it near VSS for the other half
+  period. t_half = C_eff * V_TH / I_CH + t_d, so C sets the period at the
+  trimmed R_T.
+- **Caps.** 26.2 um x 26.2 um = 686 um^2 at 1.5 fF/um^2 = 1.03 pF. With
+  R_T(code) and the measured t_d (about 9 ns at tt), code 64 runs a few %
+  below 8 MHz, so the trim range holds 8 MHz at both the slow and the fast
+  process (DR-1; release 0.1 note 18).
+- **Resets.** W = 1.6 um, L = 0.13 um, one finger. Closed at VDD, a reset
+  holds its node at R_on * I_CH, about 1.6 mV at tt: 0.8% of V_TH, a constant
+  that the trim takes up. Open at 0.45 V, it leaks about 3.4 nA at ff, 105 C,
+  under 0.1% of I_CH (DR-12). Leakage and residual both scale with W, in
+  opposite directions, and this W sits on the leakage line.
+- **Wire load.** The 8 fF on each cap node stands for the wiring to the mirror
+  output, the comparator gate and the reset drain.
+
+### benches/trimdrv.spice
+
+Each pin's driver input steps from code c0 to code c1 at tstep, with tedge
+edges, at the level {vdd}. The inputs carry the bits inverted, because the
+buf_1 output stage inverts.
+
+### benches/codestep.sp
+
+The deck starts as the trim runs start (benches/count.sp), at code {code}. At
+{tstep} the drivers step the pins to {code1}. From 2 us after the step, each of
+four whole periods is compared with the new final frequency, which is taken
+over 8 periods from 3.2 us after the step.
+
+### benches/compdelay.sp
+
+- **Setup.** weavosc_ref and weavosc_mirror give the gate line IREF, so the
+  delay follows I_REF over temperature (DR-3), and feed I_TH into
+  weavosc_rtrim at {code} (default 0, the highest V_TH). Its VTH node is
+  comparator A's INN. Comparator A's INP ramps from 0 V at {slope} (3.5 V/us,
+  I_CH / C_eff at tt). The latch drives the real reset switches
+  (weavosc_timing, caps held by sources) and 50 fF on CLK.
+- **Figures.** td_ns runs from INP crossing INN to RSTA crossing VDD/2
+  (comparator and latch). headroom_mv is the DR-2 rule at this V_TH, from the
+  operating point with INP = INN = V_TH:
+  VDD - (V_TH + slope*td + V_SG,in + V_SD,sat,tail + 50 mV). comp_idd_ua is
+  comparator A's supply current while the ramp is below INN.
+
+### benches/compoffset.sp
+
+INP is swept slowly (DC) up through INN. offset_mv is the INP at which OUT
+crosses VDD/2, minus INN: signed, in mV.
+
+### benches/count.sp
+
+The start (DR-17) is the supply up, CA released at 0 V, CB held at 0 V by its
+reset and the latch resolved. The operating point is solved with these held.
+The count is 8 whole periods from the first CLK rise after tsettle.
+
+### benches/lockup.sp and benches/lockup_mid.sp
+
+- **lockup.** Both caps start at VDD with the supply up: both comparators start
+  high, the latch must close both resets, and the oscillator must start.
+- **lockup_mid.** Both latch nodes start at VDD/2: the latch must fall to one
+  side by itself, and the oscillator must start.
+- **Window (both).** From 5 us on, each of four whole periods is compared with
+  the final frequency, taken over eight whole periods from 7.2 us of the 9 us
+  run (caps_settle_error_pct, mid_settle_error_pct).
+- **Reset leakage (lockup, DR-12).** The second timing block gives the reset
+  switch's off current as reset_leak_na and reset_leak_pct (of I_CH = 4 uA).
+
+### benches/lockup_latch.sp
+
+- **Inputs.** Ideal ramps with 1 ns edges.
+- **Run 1.** SA = SB = 1 from 5 ns. rsta_both_v and rstb_both_v at 30 ns should
+  both be near VDD. Both inputs fall together at 40 ns, and resolved = 1 when
+  exactly one of RSTA and RSTB is above VDD/2 at 80 ns.
+- **Run 2.** SA = SB = 0, with Q and QB started at VDD/2 (.ic, tran uic).
+  resolved_mid = 1 when exactly one of RSTA and RSTB is above VDD/2 at 40 ns.
+- **Corrected.** The header called the reset loads "as in the macro". They are
+  W=10u L=0.13u gates, while the macro's reset switches are W=1.6u.
+
+### benches/loopgain.sp
+
+- **Where the loop is broken.** The break is the wire from the drain of the
+  PMOS cascode MP1C into the VGN node (gate of M1, M2 and the sinks; drain of
+  M1C). BRK_D is the driver end (the MP1C drain, a high-impedance current
+  output) and BRK_L the load end (VGN, the low-impedance M1 diode).
+- **What the measured T covers.** Every path of the positive loop crosses this
+  wire once, while the local negative loops (the M1/M1C and MP2/MP2C
+  wide-swing diodes) stay closed. The weak paths through the cascode biases
+  (VGN -> MN4 -> VPC -> MP1C) are in the measured T, as they should be. iref_ua
+  checks the operating point.
+- **Method.** Run 1 is voltage injection: Vinj (AC 1) in series, x = BRK_L,
+  y = BRK_D, Tv = -v(y)/v(x). Run 2 is current injection: Iinj (AC 1) into x,
+  Ti = i(Vinj)/(1 - i(Vinj)). Then T = (Tv*Ti - 1)/(Tv + Ti + 2), which the
+  deck says was checked on a circuit with a known loop gain.
+  positive_gain_max = max |T| from 1 Hz to 10 GHz (linear).
+- **Loads.** The outputs sit at VDD-0.55 V and VDD-0.65 V.
+
+### benches/mirror.sp and benches/mirror_alone.sp
+
+- **Replicas (mirror).** Each device that sets a ratio or a bias is copied
+  outside the cell and driven from the cell's own nets, so its V_DSsat comes
+  from a device probe that a drawn cell keeps (DR-18).
+- **mirror_alone.** The ratio magnitude is the figure, since under mismatch it
+  can fall either side of zero.
+
+### benches/osc.sp
+
+At tt the frequency is within 0.005% of its final value by 1.5 us; the deck
+named no run. idd_ua is the supply current averaged over the same whole
+periods as the frequency. temp_c and vdd_v are read from the simulation itself
+(DR-8).
+
+### benches/refout.sp
+
+DR-5 wants 3 U_T on M2.
+
+### benches/startstate.sp
+
+- **XA.** Supply held at {vdd}, with a zero-current initial state forced by
+  .ic on its internal nodes: VGN, VNC and the start-up nodes X and XN at 0 V,
+  VGP and VPC at VDD. It gives iref_held_ua (mean over 40..50 us) and
+  iref_held_start_us (time to 90% of it).
+- **XB.** Supply ramped linearly from 0 to {vdd} in 1 ms, then held. It gives
+  iref_ramp_ua (mean over the last 10 us, 1.04..1.05 ms).
+- **XC.** Supply held, from its operating point, dipping to 0.4 V (100 ns
+  edges) for 2 us at 20 us. It gives iref_pre_dip_ua (mean over 15..20 us) and
+  iref_dip_ua (mean over 90..100 us). Under --samples XA, XB and XC read
+  different I_REF.
+- **startup_off_pct.** 100 * |I_REF - I_REF,off| / I_REF,off at XA's DC
+  operating point. I_REF,off has the start-up forced off: the injectors'
+  gates X and XN are pulled to -0.4 V through 1 ohm (1e15 ohm otherwise), so
+  V_GS is about -0.75 V (limit <= 1; DR-6, DR-18).
+- **Loads.** IREF sees a diode-connected PMOS W=3u L=2u under its cascode
+  (wide-swing, cascode gate on IREFC). IREFC sees a PMOS diode W=0.6u L=2u
+  (one fifth). A 0 V source in series reads each output current.
+- **Largest step.** With 1 us, gear stopped on "timestep too small" (node d1)
+  at the slow corner, where the ramped copy turns on at about 0.47 V (release
+  0.1 note 5). 0.1 us costs about 7 s for the whole run.
+
+### benches/startup.sp
+
+From 5 us after the ramp ends, each of the next four whole periods is compared
+with the final frequency, taken over eight whole periods near the end of the
+run (which ends 9 us after the ramp). settle_error_pct is the largest
+|f_period / f_final - 1| in percent. f_early_mhz is the first of the four
+periods.
+
+### benches/trimstep.sp
+
+- **Why the V_TH step bounds the frequency step.** Each half period is
+  t_half = C * V_TH / I_CH + t_d, with f = 1 / (2 * t_half). I_CH, C and t_d
+  do not follow the code: the mirror, the caps and the comparators don't see
+  it, and V_TH = I_TH * R_T(code). With t_d > 0 the code moves only the first
+  term, so |d t_half| / t_half = (C*|dV_TH|/I_CH) / (C*V_TH/I_CH + t_d)
+  <= |dV_TH| / V_TH. The relative frequency step is therefore at most the
+  relative V_TH step.
+- **Figures.** max_step_pct is the maximum over c = 0..126 of
+  |V(c+1) - V(c)| / V(c) * 100 (limit 1), and worst_step_code is the lower
+  code c of that pair. min_step_pct is the minimum over c of
+  (V(c) - V(c+1)) / V(c) * 100; a value > 0 means V_TH falls monotonically
+  with the code. rt_code64_kohm is V_TH(64) / 4 uA. If the sweep does not
+  hold 128 codes, nothing is printed.
