@@ -25,8 +25,12 @@ pytest:
 # one klayout.db script per drawn cell; GDS under build/ only
 layout: $(CELLS:%=build/layout/%.gds)
 
+# one KLayout at a time on this machine: the kit's PCell library writes and
+# removes preprocessed copies of its modules while it loads (design notes)
+KLAYOUT := flock /tmp/weavosc-klayout.lock klayout
+
 build/layout/%.gds: layout/%.py
-	klayout -zz -r $< -rd out=$@
+	$(KLAYOUT) -zz -r $< -rd out=$@
 
 # signoff's extraction of each drawn cell (it checks LVS first), then the same
 # netlist with parallel fingers merged for the whole-circuit benches
@@ -35,12 +39,14 @@ extracted: layout
 	  $(PY) -m weavosc.extracted build/extracted/$$c.spice build/extracted/merged/$$c.spice || exit 1; done
 
 # wall time, cores and the summed CPU time of every signoff process and its
-# simulations (bash's times: children of this shell)
+# simulations (the shell's times of its finished children; a pipe would run
+# times in a subshell with none)
 signoff:
 	@start=$$(date +%s); rc=0; \
 	for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c || rc=1; done; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
-	times | tail -1 | awk '{ split($$1, u, "m"); split($$2, s, "m"); \
+	mkdir -p build; times > build/signoff_times.txt; \
+	tail -1 build/signoff_times.txt | awk '{ split($$1, u, "m"); split($$2, s, "m"); \
 	  printf "signoff CPU time: %.1f core-minutes\n", u[1] + s[1] + (u[2] + s[2]) / 60 }'; \
 	exit $$rc
 
@@ -53,7 +59,7 @@ plots: extracted
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
 	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt doc/plots/osc_tt.png \
 	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
-	for c in $(CELLS); do klayout -zz -r layout/$$c.py -rd out=build/layout/$$c.gds \
+	for c in $(CELLS); do $(KLAYOUT) -zz -r layout/$$c.py -rd out=build/layout/$$c.gds \
 	  -rd png=doc/plots/layout_$$c.png || exit 1; done
 
 # the crossing corners, outside CI (doc/crossings.md)

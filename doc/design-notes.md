@@ -170,6 +170,152 @@ block, and are not kept.
     signoff/weavosc.toml` (second whole run, faults: 0 of 1), then `signoff run
     signoff/weavosc.toml --only faults` (1 of 1).
 
+## Release 0.2
+
+Runs are as in release 0.1 (`signoff sim signoff/weavosc.toml BENCH --corner
+C`); "schematic" and "extracted" say which netlists of the three drawn cells a
+run simulated. "Scratch configuration" runs were copies of
+`signoff/weavosc.toml` outside the project whose schematic paths pointed to
+edited copies of `spice/` (all cells as schematics); they are not kept.
+
+### Review repairs
+
+22. **Margins short of 3 U_T (DR-14).** The mirror bench rebuilt on the whole
+    bias chain (reference and bank, outputs at 0.45 V, margins from replicas)
+    and refout with replicas gave, on the schematic, V_SD - V_SDsat of the
+    bank's mains 64 / 48 / 99 mV at tt / slow / fast against 3 U_T of 78 / 65
+    / 98 mV; the input cascode XCR -2 mV at fast; the IREFC sink's cascode
+    62 mV at fast; MP1..MP3 38 / 27 / 62 mV; M1 69 mV at fast. Cause: the
+    wide-swing bias points were sized for about 60 mV at slow only, and X (the
+    triode drop of XB1) grows faster with temperature than the mains' V_SDsat.
+    Fix: MP4 0.8u (one tenth of MP1): MP1..MP3 116 / 89 / 147 mV; XB1 0.7u:
+    mains 95 / 72 / 142 mV (105 / 80 / 149 mV on the extracted bank once
+    XMO2C had gone, note 23). Runs: `mirror` and `refout` at the three corners
+    in scratch configurations, six variants each of MP4, XB1, XMO2C, M1C and
+    MP3 (the chosen set was "b").
+23. **The IREFC sink squeezed at a crossing.** With XMO2C narrowed to 8u the
+    IREFC sink met 3 U_T at the three corners, but at the crossing ff MOS,
+    bcs passives, 1.08 V, 105 C the bank's cascode gate (IREFC) fell to
+    0.33 V and the sink's cascode sat 171 mV into triode. A cascode there buys
+    nothing: IREFC only biases the bank's cascodes (X and VBPC), and no ratio
+    follows it. Fix: XMO2C removed; XMO2 sinks IREFC directly and keeps
+    245..475 mV of margin at every corner and crossing. Runs: `signoff sim
+    crossings/weavosc_crossings.toml mirror --corner ff_hot_low` before and
+    after; `mirror --corner tt|slow|fast` (extracted).
+24. **Devices that cannot have 3 U_T, and the runs that show the frequency
+    does not follow them.** XCR, the bank's input cascode: V_SD = V_SG,main -
+    X, -46 mV at fast whatever its own size (4x wider: -87 mV); it sets
+    I_out/I_REF, common to every output. M1: 69 mV at fast (M1C 4x wider gave
+    86 mV); M1 sets I_REF, which cancels but for t_d. Scratch configuration,
+    `count` at the fast process (code 64) at 27 C / 1.2 V and at 105 C /
+    1.32 V, schematic: base 9.4914 / 9.5803 MHz; XCR 4x wider 9.4869 / 9.5788
+    MHz (trim point -0.05%, drift 27 to 105 C +0.03%); IREFC cascode 2u
+    (95 mV) 9.4920 / 9.5818 MHz (+0.01% drift); M1C 4x wider (M1 86 mV)
+    9.4718 / 9.5740 MHz (+0.14% drift for 17 mV of margin, so under 0.03% for
+    the 3 mV that a 1-sigma V_T shift moves it). The mirror bench prints XCR
+    apart (margin_casc_in_mv) and refout prints M1 apart (m1_margin_mv); the
+    rows bias_margin and core_margin judge every other device that sets a
+    ratio or a bias.
+25. **A replica of the wrong size.** After XMO2C went to 8u the mirror bench's
+    replica of it stayed 12u, so sink2c_mv came from a wrong copy; found by
+    reading the decks against the netlists. Fix: each replica line names its
+    device (`; replica of CELL DEVICE`) and tests/test_replicas.py compares
+    every replica's w, l and ng with the cell's netlist.
+
+### Drawn core
+
+26. **Inner nets without names in the extracted mirror.** The first mirror
+    run on the extracted bank stopped at its operating point ("singular
+    matrix: check node xmir.na1"): Magic and netgen named the symmetric nets
+    NA1..NT2 net_x_y, so the bench's replicas hung on nodes of their own.
+    Fix: the layout script writes each inner net's name as text (no pin) on
+    its Metal1 strip; LVS still passes and the extracted netlist keeps the
+    names. Run: `mirror --corner tt` before and after.
+27. **R_B in many strips reads low.** R_B drawn as 11 strips of 7 um gave an
+    extracted I_REF 5.2% low at every corner; a scratch schematic with R_B in
+    the same 11 strips gave the same, so the cause is the rppd heads (about
+    70 ohm per end), not the wiring. Fix: 2 strips of 38.5 um: I_REF -0.5%
+    against the schematic (1.990 against 2.001 uA at tt). Run: `signoff run
+    signoff/weavosc_ref_core.toml` (row refcore_iref) while drawing.
+28. **The extracted core doubled every transient's cost.** Magic gives every
+    unit finger and dummy as its own device: 128 devices for the reference
+    core's 27, 66 for the trim resistor's 27; one trim count at tt took 18.4 s
+    against about 6 s on the schematic, which would have put the trim bench
+    alone near 180 core-minutes. Fix: weavosc/extracted.py merges parallel
+    fingers (same terminals, model and length; widths, fingers, junction
+    areas and perimeters summed) and leaves out fully shorted dummies, keeping
+    every capacitance; signoff's `extracted` key simulates it after checking
+    it against the schematic (`make extracted`). The count then took 7.5 s.
+    Runs: `ngspice -b` of the trim_c40 deck of the first whole run, tt,
+    27 C, 1.08 V (rusage: 15446 iterations, 14.2 s of analysis), then `trim
+    --corner tt --at vdd=1.08 --at temp=27` (4 counts, 30 s).
+29. **DRC after XMO2C went.** The IREFC port then ended at its Metal3 trunk
+    with too little Metal2 (M2.d area). Fix: an M2 pad at the trunk. Run:
+    `signoff run signoff/weavosc_ref_core.toml`.
+
+### Trim start and counts (DR-17)
+
+30. **The count's largest step.** From the oscillating start the count at
+    tt, code 64 gave 7.75559 MHz with a 1 ns largest step, 7.75722 MHz
+    (+0.02%) with 2 ns and 8.01378 MHz (+3.3%) with 4 ns; 1 ns stays. Run:
+    ngspice of the count deck by hand (tt).
+31. **The count window at the slow corner.** The first window assumed no clock
+    below 6 MHz; the settle run at slow gave 5.25 MHz at code 0 (1.08 V,
+    -20 C) and the slow process at 27 C, code 40 runs at about 5.9 MHz. Fix:
+    the count's run ends 9.5 periods of 5.5 MHz after the settling (2.03 us);
+    a slower clock leaves the count unmeasured and fails the run. Run: `settle
+    --corner slow`.
+32. **Trim-pin drivers cost run time (DR-15).** Two-stage buffers driven by
+    B-sources made a count 40% slower; the output stage of sg13g2_buf_1 fed by
+    a PWL source costs 18% (4.2 against 3.6 s). Runs: ngspice of the count
+    deck at tt with ideal sources, buffers and output stages.
+
+### Tools
+
+33. **Two KLayouts at once break the kit's PCells.** The first whole run
+    counted the rtrim_drops_tie fault as an error: its build stopped in
+    KLayout with FileNotFoundError on the kit's ptap1_code.py. The kit's PCell
+    library writes preprocessed copies of its modules and removes them while
+    it loads, so two KLayouts started together (signoff builds faults side by
+    side) can read a file the other has just removed; three pairs of
+    concurrent runs by hand failed once. Fix: the Makefile runs KLayout under
+    `flock /tmp/weavosc-klayout.lock`. Runs: `make test` (faults: 2 of 3,
+    build.log of rtrim_drops_tie), then the three concurrent pairs.
+34. **`--only faults` reruns the whole specification.** It needs a clean
+    baseline of every row and ran the trim bench again with two runs at a
+    time; stopped after 15 minutes. In a whole run the faults reuse the run's
+    own rows (12 s of their own). Run: `signoff run signoff/weavosc.toml --only
+    faults`.
+35. **`times` in a pipe reads nothing.** The Makefile's CPU figure read 0.0
+    core-minutes: `times | tail` runs `times` in a subshell with no children.
+    Fix: `times > build/signoff_times.txt` first. Run: `make test` (the first
+    whole run of this release).
+
+### Crossings (doc/crossings.md)
+
+36. **The bias chain at ff MOS, bcs passives, 1.08 V, 105 C.** Row bias_margin
+    missed by 67 mV: the IREF sink's cascode XMO1C holds 31 mV, the bank's
+    output cascodes 87 mV (outputs at 0.45 V) and the IREFC sink 93 mV, against
+    3 U_T of 98 mV. Cause: at 1.08 V the gate line IREF sits at VDD - V_SG,main
+    = 0.585 V, and XMO1 plus XMO1C need V_DSsat + 3 U_T each (about 196 mV more
+    than their V_DSsat together), while 181 mV is there; narrowing XMO1C only
+    moves margin from XMO1 to it. Every device is still saturated, and the
+    charging current changes by 0.029% from 0 V to 0.45 V there (ich_span_pct).
+    Not mended: on signoff/pending (crossing_ff_hot_low_bias_margin). Run:
+    `make crossings` (doc/crossings.md).
+37. **DR-2 headroom at ss MOS, bcs passives, 1.08 V, 105 C.** Row
+    comp_headroom missed by 6.5 mV (schematic comparators): V_TH 401 mV at
+    code 0, V_SG of the input pair 357 mV and the tail's V_SDsat 253 mV leave
+    less than the rule's 50 mV reserve. Attempt: the input pair 24u (ng=6) and
+    32u (ng=8) instead of 16u (ng=4): headroom +8.6 and +20.0 mV there, but
+    t_d grows 0.7 to 1.3 ns at every corner and code 126 at the slow process
+    falls from 8.196 to 8.002 MHz (schematic core), which leaves the trim
+    range no step to spare once extracted. Not mended: on signoff/pending
+    (crossing_ss_fastrc_comp_headroom); a mend would re-centre the timing
+    capacitors with the wider pair. Runs: scratch configurations with the
+    crossing corners, `compdelay` at ss_fastrc (105 C, 1.08 V), tt, slow,
+    fast, and `osc --corner slow`.
+
 ## Reasoning moved from the netlists and decks (release 0.2)
 
 In release 0.2 the netlists and decks were cut down to short labels. The longer
@@ -309,10 +455,11 @@ code). CLK is rail to rail and drives up to 50 fF.
   release 0.1), MP1..MP3 kept a V_SD - V_DSsat of 27 mV (slow) .. 66 mV (fast).
   A narrower cascode left them at the edge. MP4 is now w=0.8u, one tenth of
   MP1, which lifts MP1..MP3 to V_SD - V_SDsat >= 3 U_T (DR-14).
-- **Output sinks (XMO2C changed since).** A cascode smaller than M1C (4x M1's
+- **Output sinks (XMO2C removed since).** A cascode smaller than M1C (4x M1's
   W/L against 6x) leaves the cascode itself more V_DS at the 0.35 V output low
-  end (slow corner). The header called both sink cascodes 4x. XMO2C (on
-  IREFC) is now w=8u (DR-14), about 2.7x M1's W/L; XMO1C (on IREF) stays 4x.
+  end (slow corner). The header called both sink cascodes 4x. XMO1C (on IREF)
+  stays 4x; XMO2C (on IREFC) went to w=8u and was then removed (release 0.2,
+  note 23).
 - **Start-up pull-ups.** MS1 (and MS5 for XN) is a weak pull-up of X, long and
   narrow. With its gate on VGN it is fully on (V_SG = VDD) while VGN is low. At
   the operating point V_SG = VDD - VGN, so it wastes only about 26 nA at tt
