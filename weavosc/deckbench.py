@@ -39,14 +39,19 @@ def deck_text(bench, header, netlist, params, temp_c=None):
     return "\n".join(lines) + "\n"
 
 
+def signoff_setting():
+    """(run folder, header, netlist) that signoff gives a command bench; KeyError if one is missing."""
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"])
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m weavosc.deckbench BENCH", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
-        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        workdir, header, netlist = signoff_setting()
     except KeyError as exc:
         print(f"{bench} bench: missing signoff setting {exc}", file=sys.stderr)
         return 2

@@ -8,12 +8,10 @@ Prints settle_error_pct (the largest |f_count / f_late - 1| in percent over the
 three codes) and, for each code, settle_error_pct_cN and freq_mhz_cN.
 """
 
-import os
-import pathlib
 import sys
 
 from . import count
-from .deckbench import deck_text
+from .deckbench import deck_text, signoff_setting
 from .figures import FigureError, require
 from .spice import SimulationError, run_deck
 
@@ -22,8 +20,7 @@ CODES = (0, 64, 127)
 
 def main():
     try:
-        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        workdir, header, netlist = signoff_setting()
     except KeyError as exc:
         print(f"settle bench: missing signoff setting {exc}", file=sys.stderr)
         return 2

@@ -47,7 +47,7 @@ def deck_body(bench):
 # from that NaN (design notes, release 0.1). Such a run is repeated with the
 # transient's largest step scaled as below; every figure still comes from one
 # whole, completed simulation, and a run that fails at every scale fails.
-MAX_STEP_SCALES = (1.0, 0.9, 0.8, 0.7)
+MAX_STEP_SCALES = (1.0, 0.9, 0.8, 0.7, 0.6, 0.5)
 _TRAN = re.compile(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 
 

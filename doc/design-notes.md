@@ -291,9 +291,18 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
     Fix: `times > build/signoff_times.txt` first. Run: `make test` (the first
     whole run of this release).
 
+36. **More stopped runs on the extracted core.** With the drawn core the
+    whole-oscillator runs stop on 'timestep too small' more often (note 16):
+    30 of 351 first trim counts (all completed at the first scaled step), and
+    the settle run at tt, code 64 (6.5 us) needed three retries, its last at
+    0.7, the last scale there was. Fix: the retry goes on to 0.6 and 0.5 of
+    the largest step before the run fails. Runs: the trim folders of `signoff
+    run signoff/weavosc.toml --only faults` (stopped, clean-spec part) and
+    `settle --corner tt`.
+
 ### Crossings (doc/crossings.md)
 
-36. **The bias chain at ff MOS, bcs passives, 1.08 V, 105 C.** Row bias_margin
+37. **The bias chain at ff MOS, bcs passives, 1.08 V, 105 C.** Row bias_margin
     missed by 67 mV: the IREF sink's cascode XMO1C holds 31 mV, the bank's
     output cascodes 87 mV (outputs at 0.45 V) and the IREFC sink 93 mV, against
     3 U_T of 98 mV. Cause: at 1.08 V the gate line IREF sits at VDD - V_SG,main
@@ -303,7 +312,7 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
     charging current changes by 0.029% from 0 V to 0.45 V there (ich_span_pct).
     Not mended: on signoff/pending (crossing_ff_hot_low_bias_margin). Run:
     `make crossings` (doc/crossings.md).
-37. **DR-2 headroom at ss MOS, bcs passives, 1.08 V, 105 C.** Row
+38. **DR-2 headroom at ss MOS, bcs passives, 1.08 V, 105 C.** Row
     comp_headroom missed by 6.5 mV (schematic comparators): V_TH 401 mV at
     code 0, V_SG of the input pair 357 mV and the tail's V_SDsat 253 mV leave
     less than the rule's 50 mV reserve. Attempt: the input pair 24u (ng=6) and
