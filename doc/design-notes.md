@@ -325,6 +325,46 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
     crossing corners, `compdelay` at ss_fastrc (105 C, 1.08 V), tt, slow,
     fast, and `osc --corner slow`.
 
+### Simulation cost (DR-17)
+
+Measured in the clean-clone CI run of commit a1cc5b7 (2026-12-25, 8 cores):
+`make test` took 850 s and 97.1 core-minutes of CPU time (GNU time over make),
+of which the four `signoff run`s took 840 s and 97.0 core-minutes (the
+Makefile's count of their finished processes). On a 2-core machine that is
+about 49 minutes of simulation, against CI's 120-minute stop and the
+180-core-minute bound. The table below gives each bench's share, made by
+`python3 -m weavosc.cost` from that run's folders (each run's first to last
+file time; every run is one single-threaded ngspice, so this is the core time
+it held; sub-second benches show 0.0). The trim bench is 72% of the whole:
+138 points, each 4 or 5 counts of 2.03 us from the oscillating start. The
+crossings (`make crossings`) are outside CI and not counted.
+
+| configuration | bench | runs | core-minutes |
+|---|---|---|---|
+| weavosc | trim | 138 | 71.2 |
+| weavosc | osc | 29 | 6.4 |
+| weavosc | startup | 6 | 6.2 |
+| weavosc | settle | 3 | 5.2 |
+| weavosc | codestep | 6 | 2.6 |
+| weavosc | lockup_mid | 3 | 2.4 |
+| weavosc | lockup | 3 | 2.2 |
+| weavosc | compdelay | 9 | 1.7 |
+| weavosc | startstate | 3 | 0.4 |
+| weavosc | fault ref_m5_full_size | 1 | 0.2 |
+| weavosc | compoffset | 20 | 0.1 |
+| weavosc | lockup_latch | 3 | 0.1 |
+| weavosc | fault rtrim_drops_tie | 1 | 0.1 |
+| weavosc_rtrim | trimstep | 3 | 0.0 |
+| weavosc | mirror | 3 | 0.0 |
+| weavosc_ref_core | refcore | 3 | 0.0 |
+| weavosc | trimstep | 3 | 0.0 |
+| weavosc | refout | 3 | 0.0 |
+| weavosc | loopgain | 3 | 0.0 |
+| weavosc | rules | 3 | 0.0 |
+| weavosc_mirror | mirror_alone | 3 | 0.0 |
+| weavosc | fault trim_drops_override | 1 | 0.0 |
+| all | | 250 | 99.1 |
+
 ## Reasoning moved from the netlists and decks (release 0.2)
 
 In release 0.2 the netlists and decks were cut down to short labels. The longer
