@@ -4,6 +4,7 @@ osc_wave.txt (ngspice wrdata: time/value column pairs).
     python3 -m weavosc.plot_osc WAVE.txt OUT.png "caption naming the run"
 """
 
+import pathlib
 import sys
 
 import matplotlib
@@ -29,6 +30,7 @@ def main(wave, out, caption, span_ns=400.0):
     ax2.legend(loc="upper right", fontsize=8)
     fig.suptitle(caption, fontsize=9)
     fig.tight_layout()
+    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
 
 
