@@ -3,7 +3,7 @@ weavosc count: the macro from its oscillating state, one 8-period count
 * tsettle is what the settle bench measures from this same start; tlate > 0 adds a late count
 .include spice/weavosc.spice
 .include benches/trimdrv.spice
-.param code=64 tsettle=0.3u tstop=1.6u tlate=0
+.param code=64 tsettle=0.4u tstop=2.13u tlate=0
 
 vdd vdd 0 {vdd}
 xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc

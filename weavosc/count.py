@@ -7,7 +7,7 @@ from exactly that start, how far such a count lies from a long final value;
 the trim bench (and the model bench, release 0.3) count with these values.
 """
 
-TSETTLE_S = 0.3e-6
+TSETTLE_S = 0.4e-6  # settle bench, fast, code 0: 0.018% after 0.3 us (design notes 37)
 # the run ends after nine periods at the lowest frequency a count may meet
 # (code 40 of the slow process at 27 C, 1.2 V: about 5.9 MHz); a slower clock
 # leaves the count unmeasured, which fails the run

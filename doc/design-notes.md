@@ -262,7 +262,8 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
 31. **The count window at the slow corner.** The first window assumed no clock
     below 6 MHz; the settle run at slow gave 5.25 MHz at code 0 (1.08 V,
     -20 C) and the slow process at 27 C, code 40 runs at about 5.9 MHz. Fix:
-    the count's run ends 9.5 periods of 5.5 MHz after the settling (2.03 us);
+    the count's run ends 9.5 periods of 5.5 MHz after the settling (2.03 us,
+    2.13 us since note 37);
     a slower clock leaves the count unmeasured and fails the run. Run: `settle
     --corner slow`.
 32. **Trim-pin drivers cost run time (DR-15).** Two-stage buffers driven by
@@ -300,9 +301,15 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
     run signoff/weavosc.toml --only faults` (stopped, clean-spec part) and
     `settle --corner tt`.
 
+37. **The settling margin at fast.** The clean-clone CI run of commit a1cc5b7
+    met settle_count with 0.0184% against 0.02% (fast, code 0: the V_TH filter
+    settles with about 0.2 us at code 0, and the count began at 0.3 us). Fix:
+    the count begins after 0.4 us: 0.0118% there, for about 5% more trim time.
+    Runs: that CI run, then `settle --corner fast`.
+
 ### Crossings (doc/crossings.md)
 
-37. **The bias chain at ff MOS, bcs passives, 1.08 V, 105 C.** Row bias_margin
+38. **The bias chain at ff MOS, bcs passives, 1.08 V, 105 C.** Row bias_margin
     missed by 67 mV: the IREF sink's cascode XMO1C holds 31 mV, the bank's
     output cascodes 87 mV (outputs at 0.45 V) and the IREFC sink 93 mV, against
     3 U_T of 98 mV. Cause: at 1.08 V the gate line IREF sits at VDD - V_SG,main
@@ -312,7 +319,7 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
     charging current changes by 0.029% from 0 V to 0.45 V there (ich_span_pct).
     Not mended: on signoff/pending (crossing_ff_hot_low_bias_margin). Run:
     `make crossings` (doc/crossings.md).
-38. **DR-2 headroom at ss MOS, bcs passives, 1.08 V, 105 C.** Row
+39. **DR-2 headroom at ss MOS, bcs passives, 1.08 V, 105 C.** Row
     comp_headroom missed by 6.5 mV (schematic comparators): V_TH 401 mV at
     code 0, V_SG of the input pair 357 mV and the tail's V_SDsat 253 mV leave
     less than the rule's 50 mV reserve. Attempt: the input pair 24u (ng=6) and
