@@ -334,43 +334,45 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
 
 ### Simulation cost (DR-17)
 
-Measured in the clean-clone CI run of commit a1cc5b7 (2026-12-25, 8 cores):
-`make test` took 850 s and 97.1 core-minutes of CPU time (GNU time over make),
-of which the four `signoff run`s took 840 s and 97.0 core-minutes (the
+Measured in the clean-clone CI run of commit 90fbf24 (2026-12-25, 8 cores):
+`make test` took 909 s and 103.0 core-minutes of CPU time (GNU time over
+make), of which the four `signoff run`s took 895 s and 102.8 core-minutes (the
 Makefile's count of their finished processes). On a 2-core machine that is
-about 49 minutes of simulation, against CI's 120-minute stop and the
+about 52 minutes of simulation, against CI's 120-minute stop and the
 180-core-minute bound. The table below gives each bench's share, made by
 `python3 -m weavosc.cost` from that run's folders (each run's first to last
 file time; every run is one single-threaded ngspice, so this is the core time
-it held; sub-second benches show 0.0). The trim bench is 72% of the whole:
-138 points, each 4 or 5 counts of 2.03 us from the oscillating start. The
-crossings (`make crossings`) are outside CI and not counted.
+it held; sub-second benches show 0.0). The trim bench is 78% of the whole:
+138 points, each 4 or 5 counts of 2.13 us from the oscillating start. The
+run before it (commit a1cc5b7, counts after 0.3 us) took 97.1 core-minutes,
+71.2 of them in the trim bench. The crossings (`make crossings`) are outside
+CI and not counted.
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| weavosc | trim | 138 | 71.2 |
-| weavosc | osc | 29 | 6.4 |
-| weavosc | startup | 6 | 6.2 |
-| weavosc | settle | 3 | 5.2 |
+| weavosc | trim | 138 | 81.7 |
+| weavosc | osc | 29 | 5.7 |
+| weavosc | startup | 6 | 5.3 |
+| weavosc | settle | 3 | 5.0 |
 | weavosc | codestep | 6 | 2.6 |
-| weavosc | lockup_mid | 3 | 2.4 |
-| weavosc | lockup | 3 | 2.2 |
-| weavosc | compdelay | 9 | 1.7 |
+| weavosc | lockup_mid | 3 | 1.5 |
+| weavosc | lockup | 3 | 1.4 |
+| weavosc | compdelay | 9 | 1.2 |
 | weavosc | startstate | 3 | 0.4 |
 | weavosc | fault ref_m5_full_size | 1 | 0.2 |
 | weavosc | compoffset | 20 | 0.1 |
 | weavosc | lockup_latch | 3 | 0.1 |
 | weavosc | fault rtrim_drops_tie | 1 | 0.1 |
 | weavosc_rtrim | trimstep | 3 | 0.0 |
-| weavosc | mirror | 3 | 0.0 |
 | weavosc_ref_core | refcore | 3 | 0.0 |
+| weavosc | mirror | 3 | 0.0 |
 | weavosc | trimstep | 3 | 0.0 |
 | weavosc | refout | 3 | 0.0 |
-| weavosc | loopgain | 3 | 0.0 |
 | weavosc | rules | 3 | 0.0 |
+| weavosc | loopgain | 3 | 0.0 |
 | weavosc_mirror | mirror_alone | 3 | 0.0 |
 | weavosc | fault trim_drops_override | 1 | 0.0 |
-| all | | 250 | 99.1 |
+| all | | 250 | 105.4 |
 
 ## Reasoning moved from the netlists and decks (release 0.2)
 
