@@ -113,4 +113,4 @@ README's results table, which names its run, and in ``signoff/pending``.
      - production trim refuses good dice whose 8 MHz point falls in a wide carry step
      - medium
      - held for this design (largest step 0.58..0.62%, ordinary step about 0.30%); the rule for the production procedure (both neighbours, keep the better, refuse only above half the largest permitted step plus resolution) is on signoff/pending trim_procedure for release 0.3
-     - trimstep (row trim_step) in the clean-clone CI run of 2026-12-25, commit 91e066f, and in this release's run
+     - trimstep (row trim_step) in the clean-clone CI runs of 2026-12-25, commit 91e066f (schematic) and commit 90fbf24 (extracted trim resistor: 0.580..0.617%)
