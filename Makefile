@@ -7,14 +7,20 @@ CELLS   := weavosc_ref_core weavosc_mirror weavosc_rtrim
 OSC_RUN := build/signoff/weavosc.sim.osc/spec/osc/tt
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# the osc bench at tt and its plot into $(1), captioned with the run
+OSC_SIM := $(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
+define osc_plot
+$(OSC_SIM)
+$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt $(1) \
+  "weavosc at tt (1.2 V, 27 C), code 64: $(OSC_SIM)"
+endef
+
 .PHONY: sim test pytest layout extracted signoff pending plots crossings clean
 
 # the macro at tt, code 64: frequency, duty cycle, supply current, and a plot
 # of CLK and both capacitor ramps in build/
 sim: extracted
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
-	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt build/plots/osc_tt.png \
-	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
+	$(call osc_plot,build/plots/osc_tt.png)
 
 # pytest, the drawn cells, every sign-off configuration, then what is not met
 test: pytest extracted signoff pending
@@ -56,9 +62,7 @@ pending:
 
 # the committed plots, each from the run its caption names
 plots: extracted
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
-	$(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt doc/plots/osc_tt.png \
-	  "weavosc at tt (1.2 V, 27 C), code 64: signoff sim $(CONFIG) osc --corner tt --samples 0"
+	$(call osc_plot,doc/plots/osc_tt.png)
 	for c in $(CELLS); do $(KLAYOUT) -zz -r layout/$$c.py -rd out=build/layout/$$c.gds \
 	  -rd png=doc/plots/layout_$$c.png || exit 1; done
 

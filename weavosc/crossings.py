@@ -40,17 +40,13 @@ def run(bench, corner):
 
 
 def main():
-    jobs = [(block, bench, c) for block, bench, corners in BENCHES for c in corners]
     # one signoff sim per bench at a time: runs of one bench share its build folder
-    by_bench = {}
-    for block, bench, c in jobs:
-        by_bench.setdefault(bench, []).append((block, c))
-
-    def one_bench(bench):
-        return [(block, bench, c) + run(bench, c) for block, c in by_bench[bench]]
+    def one_bench(entry):
+        block, bench, corners = entry
+        return [(block, bench, c) + run(bench, c) for c in corners]
 
     with ThreadPoolExecutor(4) as ex:
-        results = [r for rs in ex.map(one_bench, by_bench) for r in rs]
+        results = [r for rs in ex.map(one_bench, BENCHES) for r in rs]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "layout"],
