@@ -87,7 +87,7 @@ README's results table, which names its run, and in ``signoff/pending``.
    * - DR-14
      - saturation margins that extraction, crossings and mismatch will eat
      - high
-     - MP4 halved (one tenth of MP1), XB1 0.7 um, the IREFC sink without a cascode: 3 U_T on every device that sets a ratio or a bias at every corner but two, for which runs show the frequency does not follow them (the bank's input cascode XCR, and M1 at fast; design notes 22 to 24); the crossing ff MOS, bcs, 1.08 V, 105 C misses it (design notes 38, signoff/pending)
+     - MP4 halved (one tenth of MP1), XB1 0.7 um, the IREFC sink without a cascode: 3 U_T on every device that sets a ratio or a bias at every corner but two, for which runs show the frequency does not follow them (the bank's input cascode XCR, and M1 at fast; design notes 22 to 24); the crossing ff MOS, bcs, 1.08 V, 105 C misses it (design notes 39, signoff/pending)
      - rows bias_margin (mirror: the whole bias chain, outputs at 0.45 V) and core_margin (refout), every corner, extracted core; ``make crossings`` (doc/crossings.md)
    * - DR-15
      - benches drove the trim pins from ideal sources, and no code change in operation was simulated

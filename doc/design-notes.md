@@ -307,9 +307,15 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
     the count begins after 0.4 us: 0.0118% there, for about 5% more trim time.
     Runs: that CI run, then `settle --corner fast`.
 
+38. **`make sim` on a clean clone.** Once the plot moved to build/plots/,
+    `make sim` stopped with FileNotFoundError: plot_osc wrote into a folder
+    that no step had made. Fix: plot_osc makes its output's folder. Run: `make
+    sim` in the clean clone of commit a1cc5b7 (7.742 MHz, 49.89%, 34.07 uA at
+    tt, then the error), and again after the fix.
+
 ### Crossings (doc/crossings.md)
 
-38. **The bias chain at ff MOS, bcs passives, 1.08 V, 105 C.** Row bias_margin
+39. **The bias chain at ff MOS, bcs passives, 1.08 V, 105 C.** Row bias_margin
     missed by 67 mV: the IREF sink's cascode XMO1C holds 31 mV, the bank's
     output cascodes 87 mV (outputs at 0.45 V) and the IREFC sink 93 mV, against
     3 U_T of 98 mV. Cause: at 1.08 V the gate line IREF sits at VDD - V_SG,main
@@ -319,7 +325,7 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
     charging current changes by 0.029% from 0 V to 0.45 V there (ich_span_pct).
     Not mended: on signoff/pending (crossing_ff_hot_low_bias_margin). Run:
     `make crossings` (doc/crossings.md).
-39. **DR-2 headroom at ss MOS, bcs passives, 1.08 V, 105 C.** Row
+40. **DR-2 headroom at ss MOS, bcs passives, 1.08 V, 105 C.** Row
     comp_headroom missed by 6.5 mV (schematic comparators): V_TH 401 mV at
     code 0, V_SG of the input pair 357 mV and the tail's V_SDsat 253 mV leave
     less than the rule's 50 mV reserve. Attempt: the input pair 24u (ng=6) and
@@ -334,45 +340,46 @@ edited copies of `spice/` (all cells as schematics); they are not kept.
 
 ### Simulation cost (DR-17)
 
-Measured in the clean-clone CI run of commit 90fbf24 (2026-12-25, 8 cores):
-`make test` took 909 s and 103.0 core-minutes of CPU time (GNU time over
-make), of which the four `signoff run`s took 895 s and 102.8 core-minutes (the
+Measured in the clean-clone CI run of commit 1fceb7a (2026-12-25, 8 cores):
+`make test` took 833 s and 98.2 core-minutes of CPU time (GNU time over
+make), of which the four `signoff run`s took 824 s and 98.0 core-minutes (the
 Makefile's count of their finished processes). On a 2-core machine that is
-about 52 minutes of simulation, against CI's 120-minute stop and the
+about 50 minutes of simulation, against CI's 120-minute stop and the
 180-core-minute bound. The table below gives each bench's share, made by
 `python3 -m weavosc.cost` from that run's folders (each run's first to last
 file time; every run is one single-threaded ngspice, so this is the core time
-it held; sub-second benches show 0.0). The trim bench is 78% of the whole:
-138 points, each 4 or 5 counts of 2.13 us from the oscillating start. The
-run before it (commit a1cc5b7, counts after 0.3 us) took 97.1 core-minutes,
-71.2 of them in the trim bench. The crossings (`make crossings`) are outside
-CI and not counted.
+it held; sub-second benches show 0.0). The trim bench is 76% of the whole:
+138 points, each 4 or 5 counts of 2.13 us from the oscillating start. Earlier
+clean-clone runs: commit a1cc5b7 (counts after 0.3 us) 97.1 core-minutes,
+71.2 in the trim bench; commit 90fbf24 103.0 core-minutes, 81.7 in the trim
+bench (the same work; the spread is the machine's). The crossings (`make
+crossings`) are outside CI and not counted.
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| weavosc | trim | 138 | 81.7 |
+| weavosc | trim | 138 | 74.4 |
 | weavosc | osc | 29 | 5.7 |
-| weavosc | startup | 6 | 5.3 |
-| weavosc | settle | 3 | 5.0 |
-| weavosc | codestep | 6 | 2.6 |
-| weavosc | lockup_mid | 3 | 1.5 |
-| weavosc | lockup | 3 | 1.4 |
-| weavosc | compdelay | 9 | 1.2 |
-| weavosc | startstate | 3 | 0.4 |
+| weavosc | startup | 6 | 5.2 |
+| weavosc | settle | 3 | 5.1 |
+| weavosc | codestep | 6 | 2.7 |
+| weavosc | lockup_mid | 3 | 1.3 |
+| weavosc | lockup | 3 | 1.2 |
+| weavosc | compdelay | 9 | 1.1 |
+| weavosc | startstate | 3 | 0.3 |
 | weavosc | fault ref_m5_full_size | 1 | 0.2 |
 | weavosc | compoffset | 20 | 0.1 |
 | weavosc | lockup_latch | 3 | 0.1 |
 | weavosc | fault rtrim_drops_tie | 1 | 0.1 |
 | weavosc_rtrim | trimstep | 3 | 0.0 |
 | weavosc_ref_core | refcore | 3 | 0.0 |
+| weavosc | rules | 3 | 0.0 |
 | weavosc | mirror | 3 | 0.0 |
 | weavosc | trimstep | 3 | 0.0 |
 | weavosc | refout | 3 | 0.0 |
-| weavosc | rules | 3 | 0.0 |
 | weavosc | loopgain | 3 | 0.0 |
 | weavosc_mirror | mirror_alone | 3 | 0.0 |
 | weavosc | fault trim_drops_override | 1 | 0.0 |
-| all | | 250 | 105.4 |
+| all | | 250 | 97.7 |
 
 ## Reasoning moved from the netlists and decks (release 0.2)
 
