@@ -70,5 +70,20 @@ plots: extracted
 crossings: extracted
 	$(PY) -m weavosc.crossings
 
+# the control logic's benches outside signoff: Icarus around the model, the
+# reset test, Verilator lint, build and run; logs under build/logic/
+.PHONY: logic lint
+logic:
+	$(PY) -m weavosc.logicbench build/logic
+
+lint:
+	verilator --lint-only -Wall rtl/weavosc_ctrl.sv
+
 clean:
 	rm -rf build
+
+# the real-number model's records, too long for CI: frequency at every code
+# (tt, slow, fast) and against supply (doc/model_records.md and its plots)
+.PHONY: model-records
+model-records: extracted
+	$(PY) -m weavosc.records

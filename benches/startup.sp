@@ -43,5 +43,7 @@ let f_early_mhz = 1/(s_r2 - s_r1)/1e6
 echo "settle_error_pct = $&settle_error_pct"
 echo "f_final_mhz = $&f_final_mhz"
 echo "f_early_mhz = $&f_early_mhz"
+* the ramp and the clock, for the datasheet's start-up plot
+wrdata startup_wave.txt v(vdd) v(clk)
 .endc
 .end

@@ -745,3 +745,236 @@ periods.
   (V(c) - V(c+1)) / V(c) * 100; a value > 0 means V_TH falls monotonically
   with the code. rt_code64_kohm is V_TH(64) / 4 uA. If the sweep does not
   hold 128 codes, nothing is printed.
+
+## Release 0.3: control logic
+
+rtl/weavosc_ctrl.sv; benches tb/weavosc_ctrl_tb.sv (Icarus, around
+model/weavosc.sv at its default, typical parameters), tb/weavosc_ctrl_reset_tb.sv
+(Icarus, the reset test) and tb/weavosc_ctrl_vl_tb.sv (Verilator, ideal
+clocks); the command bench `logic` (weavosc/logicbench.py) runs them with
+`verilator --lint-only -Wall`. Runs are `signoff sim signoff/weavosc.toml
+logic --corner tt` (no corners) unless a note says otherwise.
+
+### Crossing and resolution
+
+- **Resets.** rst_n clears every flop at once; its release reaches each
+  domain through two flops (clk and ref_clk), whose outputs are the
+  asynchronous resets of that domain's flops.
+- **clk_ready.** Rises on the 64th CLK rising edge after rst_n rises, the two
+  edges of the reset synchroniser included (65 if rst_n rises within a setup
+  time of an edge): 6.7 us at 9.55 MHz, 8 us at 8 MHz.
+- **Window.** One level, gate, set by a rising start and held for exactly
+  n_ref ref_clk cycles, crosses to clk through two flops. The clk side loads
+  1 on the first edge that sees it high and counts every later edge while it
+  is high, saturating at 65535 with overflow set. What the clk side saw goes
+  back through two flops as ack. Both edges of gate pass the same
+  synchroniser, so the count is the number of CLK rising edges in the
+  window of n_ref / f_ref: floor or ceiling of n_ref * f_clk / f_ref.
+  **Resolution: one count**, 244 Hz or 30.5 ppm at 8 MHz with the production
+  trim's 1 MHz reference and n_ref = 4096, where 65535 counts is 16.0 MHz,
+  the top of the plausible range.
+- **Hand-over.** The ref_clk side copies the 16-bit count and the overflow
+  flag only once ack has been seen high and then low: the clk side has
+  stopped, gate stays low until the next start, so every bit has been still
+  for at least one ref_clk period; no bit is synchronised on its own. count,
+  overflow and done are ref_clk flops: cleared by a rising start, then held
+  from done's rise until the next start. A start during a count is ignored;
+  n_ref = 0 gives done with a count of 0.
+- **A dead CLK.** With no CLK (or gate too short for CLK to see, under about
+  one CLK period) ack never comes back and done stays low until reset: the
+  trim sees a missing count, which it refuses (DR-9).
+
+Figures of `logic` (the run above, with model/weavosc.sv):
+counts over 4096 us at codes 0, 64, 127 of 26055, 31817, 40666, each within
+0.34 count of 4096 * freq_hz / 1 MHz; 2542 over 256 us at code 127 (no
+overflow); 65535 with overflow over 8252 us at code 127; reset test 2252
+samples, 0 unknown outputs; lint 0 warnings; Verilator bench 33300 counts for
+4096 * 1000 / 123 = 33300.8, 65535 with overflow. The bench costs about
+12 s of one core.
+
+### What failed on the way
+
+41. **A stand-in model that never advanced time.** Before model/weavosc.sv
+    landed, the first bench run used a stand-in in the helper's scratch folder
+    whose half period came from `always @*`; Icarus runs that block only on a
+    change of its inputs, not at time 0, so the half period stayed 0 and
+    `forever #(t_half) CLK = ~CLK` looped at zero delay until the process was
+    killed for memory (6 min). Fix: always_comb in the stand-in; runs since
+    are under `ulimit -v`. The project's model (an always block that computes
+    the half period before each delay) does not have this. Run: vvp of
+    tb/weavosc_ctrl_tb.sv with the stand-in.
+42. **Icarus 13 rejects foreach over an array literal** (`foreach ('{0, 64,
+    127}[i])`: syntax error). Fix: three calls of the check. Run: iverilog
+    -g2012 of tb/weavosc_ctrl_tb.sv.
+43. **Times printed in femtoseconds.** The model's `timescale 1ns / 1fs` sets
+    the simulation's precision, and %t of $time printed the bench's times in
+    fs under an "ns" label (the Verilator bench, in ps). Fix: $timeformat(-9,
+    0, " ns", 0) and $realtime in the benches' messages. Runs: the planted
+    fault below, by hand.
+44. **The planted fault.** tests/faults/ctrl_counter_wraps.patch (the counter
+    wraps past 65535, overflow still set) applies to a copy (`git apply
+    --check`); there `python3 -m weavosc.logicbench` exits 0 with failures = 1
+    (the long window at code 127 read 16391 over 8252 us) and
+    verilator_failures = 1 (1066 over 8192 us), the other figures 0.
+
+## Release 0.3: jitter estimate
+
+An estimate from .noise, not a transient measurement: `signoff sim
+signoff/weavosc.toml jitter --corner C` runs `python3 -m weavosc.jitterbench`
+(decks benches/jitter_ramp.sp and benches/jitter.sp, the drawn core as its
+extracted netlists).
+
+### Method
+
+- **Operating point.** benches/jitter_ramp.sp runs one half period of the
+  macro from the trim runs' start at code 64 (no oscillation): the slope s on
+  the loaded CA node over 20..80% of V_TH, the comparator's averaging time t_c
+  (CA crossing V_TH to SA) and t_d (to the reset edge). The bench then takes
+  the code whose C V_TH / I_CH + t_d is nearest 62.5 ns, from V_TH(64) and
+  R_T's line, so each corner is estimated near where its trimmed clock runs.
+  benches/jitter.sp holds the blocks as they sit at comparator A's decision:
+  the reference and mirror bank, R_T at that code through the pin drivers,
+  leg A held at V_TH (its current read by a noiseless CCVS), CB held by its
+  closed reset, comparator B on VTH, and comparator A's INP set by a DC sweep
+  to the point where OB is at VDD/2 with INN on the real VTH node. Default
+  solver (`.option sparse`; the bench fails if the log does not say SPARSE).
+  signoff's [spice] options (method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5)
+  and start-up (one thread, the kit's OSDI models) set no KLU.
+- **Noise at a decision.** V(CA) - V(VTH) as the comparator sees it, from the
+  per-device spectra, in parts that share no device:
+  comparator (its own devices at X, where its first stage integrates the
+  input until OB flips, referred to INP over the gain to X); threshold
+  (V(VTH) from R_T's rppd, the trim switches, the I_TH leg, comparator B's
+  kick); charging (leg A's own devices, integrated on C = I_CH/s over the
+  ramp T_r = V_TH/s: |H| = T_r sinc(f T_r)/C); reference (below); reset (the
+  kT/C that CB's closed reset leaves on the cap, sampled at release, two
+  ramps a period). All parts but the reset pass the comparator's averaging,
+  sinc^2(f t_c): after the crossing, X integrates gm (s t + v_n) until OB
+  flips, so the time error is the mean of v_n over t_c, over s.
+- **Correlation.** The reference, the bank's input device and its cascode
+  bias move the gate line, which moves I_CH and I_TH alike. Their noise is
+  taken as fully correlated between the two, with its phase: a gate-line test
+  current gives rho = V_TH/I_CH (complex, AC), and their I_CH noise reaches
+  the decision through (1 - e^{-jwT_r})/(jwC) - rho, which vanishes at DC
+  (1/RC: rho(0) against T_r/C agrees to 0.01% at tt, common_cancel_pct). Each
+  such device's V_TH and I_CH spectra stand in the ratio |rho| within 1%
+  up to 10 MHz and 10% at 100 MHz (checked once at tt, by hand, on the
+  spectra of a scratch run of the bench), so one path carries them.
+- **Band.** Noise that moves consecutive periods alike is wander. The
+  figure is the cycle-to-cycle jitter over sqrt(2), the part of a period not
+  shared with its neighbour, so each spectrum carries 2 sin^2(pi f T): zero at
+  DC and at multiples of f_clk, 1 on average above f_clk. A hard band from
+  f_clk would drop most of the charging noise, which is white from ramp to
+  ramp (each ramp integrates its own window) and is not wander. Two
+  decisions a period: parts independent per side (comparators, legs,
+  resets) count twice; parts both decisions share (threshold, reference)
+  count |1 + e^{-jwT/2}|^2 = 4 cos^2(pi f T/2). 1 kHz to 10 GHz, 20 points a
+  decade, interpolated onto a 0.25 MHz grid against the sinc ripples.
+- **rppd.** R_T's rppd devices appear in the V(VTH) contributions (about
+  30 nV/sqrt(Hz) at 1 kHz at tt, sqrt(4kT R_T)); rppd_share_pct is their
+  share of the estimate's variance, and the row jitter_rppd_noise fails if it
+  falls below 0.01%. R_B's rppd is in the reference part.
+- **Left out.** The comparator kick on the gate line (DR-13) repeats each
+  period the same way: deterministic, no random jitter, and .noise about a
+  DC point does not see it. Supply noise. t_c is taken at code 64, not at
+  the estimated code.
+
+### Figures
+
+`signoff sim signoff/weavosc.toml jitter --corner C`, extracted core, each
+about 9 s:
+
+| corner | code | period_jitter_ps | comparator | threshold | charging | reference | reset | rppd_share_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 71 | 152.4 | 103.9 | 19.0 | 92.9 | 53.4 | 24.7 | 0.39 |
+| slow | 122 | 189.4 | 133.9 | 24.7 | 110.2 | 63.9 | 33.1 | 0.51 |
+| fast | 7 | 107.0 | 69.9 | 13.2 | 66.8 | 41.0 | 15.9 | 0.29 |
+
+About 0.12% of the period at tt. The comparator and the charging leg lead;
+R_T's thermal noise is small after the 2 pF filter, which puts most of it
+below f_clk, where both decisions see it alike.
+
+### What failed on the way
+
+These runs were `python3 -m weavosc.jitterbench` by hand, with SIGNOFF_DIR,
+SIGNOFF_HEADER and SIGNOFF_NETLIST set to a scratch folder holding signoff's
+tt header and the extracted cells.
+
+45. **Comparator noise referred at OB.** The first estimate was 347 ps at tt,
+    with the comparator alone 328 ps. Cause: noise at OB over the gain from
+    INP climbs above about 300 MHz, where the tail and X poles take the gain
+    (0.06 at 1 GHz), not where the noise rises; the slow ramp never sees that
+    gain. Fix: noise at X, its referred density held at its value from
+    1/(2 t_c) up (flat, about 35 nV/sqrt(Hz) at tt, from 3 to 100 MHz):
+    comparator 104 ps.
+46. **Comparator A counted twice.** With INN on the real VTH node, A's own
+    noise kicks VTH through its gate (20 nV/sqrt(Hz) at 1..3 MHz, more than
+    R_T), and the threshold part counted it again. Fix: A's devices only in
+    the comparator part: threshold 30 -> 19 ps at tt.
+47. **ngspice plot names.** `setplot noise1` found no plot after an op and a
+    DC sweep (the numbering had moved on); `setplot previous` after each
+    noise takes its spectra. A `$&half` defined in the op plot was gone after
+    the DC sweep; it is made after the sweep.
+
+## Release 0.3: real-number model
+
+model/weavosc.sv; its frequency bench tb/weavosc_model_freq_tb.sv; the
+command bench `model` (weavosc/modelbench.py, decks benches/model_bias.sp and
+benches/model_ramp.sp); the records `make model-records` (weavosc/records.py,
+doc/model_records.md).
+
+### Parameters from block runs (DR-10)
+
+- **R_T.** DC runs of the reference, the bank and R_T at codes 127 and
+  127 - 2^k, I_TH read by a 0 V source in series with R_T: R_FIX = R_T(127),
+  segment k = R_T(127 - 2^k) - R_FIX, each switch's on resistance included.
+  I_TH is the mean of the eight runs (they agree within 0.01%).
+- **I_CH.** The charging leg's current swept from 0 to 0.5 V at DC; I_CH is
+  the current that charges the node from 0 V to V_TH(64) in the same time
+  (V_TH over the integral of dV / I). It moves 0.005% over the ramp at tt.
+- **C_EFF and T_D.** benches/model_ramp.sp runs the macro with R_T replaced
+  by a source at the model's V_TH, from the trim runs' start, at codes 0, 64
+  and 127: the real charging legs, the loaded nodes, the comparators at the
+  real slope. C_EFF = I_CH / (dV/dt) over 20..80% of V_TH. T_D runs from the
+  instant that 20..80% line meets V_TH to the instant the other capacitor's
+  line leaves 0 V: the comparator, latch and reset delays, the reset's
+  release, and the bend of the ramp in its last 20% (note 48). The delay at
+  the node (V(CA) crossing V_TH to RSTB's fall) is printed beside it as
+  t_d_edge_ns. Both move with V_TH, so the model holds each as a table over
+  V_TH at the three codes, linear between. At tt C_EFF is 1.092, 1.083 and
+  1.077 pF and T_D 7.64, 7.74 and 7.82 ns at codes 127, 64 and 0.
+- **Cost.** Eight DC runs, three ramp runs of 1.2 us and three counts: about
+  37 s of one core a corner.
+
+Figures of `signoff sim signoff/weavosc.toml model --corner C` (extracted
+core): freq_error_pct +0.410% at tt, +0.407% at slow, +0.488% at fast (code
+0 worst at each; code 127 +0.368, +0.393, +0.371%).
+
+### What failed on the way
+
+48. **T_D taken from the node's own crossing.** With T_D from V(CA) crossing
+    V_TH to the start of the other ramp, the model ran up to +0.643% fast
+    (fast, code 0; +0.567% at tt), and +0.17% of it against the very ramp
+    run it came from. Cause: the ramp bends over in its last 20%, where the
+    comparator's input capacitance rises towards its trip point, so the
+    20..80% line reaches V_TH before the node does, and a model that ends its
+    ramp at the line's V_TH with a delay from the node's crossing loses that
+    bend. Fix: T_D from the line's meeting V_TH (above): the model now
+    reproduces the ramp run's period to within 0.01%, and its error against
+    the macro fell to the figures above. Runs: a scratch command bench
+    (/work/scratch/me/model/probe.py) through `signoff sim --corner tt`,
+    slow and fast, then the bench above.
+49. **What is left: the threshold's kick.** The model runs 0.37..0.49% fast
+    at every corner and code, and 0.36..0.47% of that is the difference
+    between the ramp run (V_TH from an ideal source) and the macro. Cause:
+    in the macro V(VTH) ripples by about 3 mV (207.1 to 210.1 mV at tt, code
+    64; DC 208.13 mV) as the comparators kick the 2 pF filter at each
+    decision, and at the crossing it stands 0.65 mV (0.31%) above its DC
+    value, which lengthens every ramp by as much. Not mended: the kick is
+    the comparators' and the filter's, not a block quantity, and the error
+    stays within the row's 1%. Run: benches/count.sp at tt, code 64, by hand
+    in a scratch folder with signoff's tt header, saving v(xdut.vth).
+50. **A window that started mid-ramp.** The first ramp deck took the 20% and
+    80% crossings of A after the settling instant, which at code 64 fell on
+    either side of a reset (slope_a negative). Fix: every measure runs from
+    A's first decision after the settling.
