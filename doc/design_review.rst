@@ -62,13 +62,13 @@ README's results table, which names its run, and in ``signoff/pending``.
    * - DR-9
      - production trim could ship mis-trimmed dies
      - high
-     - the production procedure (two counts, both neighbours, refusals) is release 0.3; the trim bench's own search solves the line, verifies and tries one neighbour
-     - not built: signoff/pending trim_procedure; tests/test_trimline.py covers the bench's search
+     - the production procedure weavosc/trim.py: two counts, the solved code and both neighbours counted, the best kept, every refusal of the architecture's list; the trim bench takes its code from it through a counter file; the control logic's counter saturates with an overflow flag
+     - tests/test_trim.py on the counter files of tests/cases/counter/ (synthetic counts with known codes, unequal readings in both orders, missing and garbled data); the trimmed rows (trim bench, every corner and sample); trim_verified_error_pct at fast within half a step (design notes 51); the logic fault ctrl_counter_wraps caught by logic_failures
    * - DR-10
      - model quantities taken the easy way miss the 1% row
      - high
-     - C_eff from dV/dt on the loaded node, t_d at the real slope (release 0.3)
-     - not built: signoff/pending model and weavosc:spec:model_accuracy
+     - the model bench takes R_T, I_TH and I_CH from DC block runs and C_EFF = I_CH / (dV/dt) over 20..80% of V_TH on the loaded node and T_D at the real slope from ramp runs at codes 0, 64 and 127 (design notes 48 to 50)
+     - row model_accuracy (model, every corner, codes 0, 64, 127); the planted fault timing_cap_small (both timing capacitors 10% small) caught by trim_reach_high
    * - DR-11
      - simulation time was not counted
      - medium
@@ -83,7 +83,7 @@ README's results table, which names its run, and in ``signoff/pending``.
      - comparator decisions kick the charging mirror's gate line
      - low
      - none needed for accuracy: the kick changes the drift by at most 0.04% (review's diagnostic run); the rppd link that only joined two ports is gone, the mirror has no VBP port and the top wires the comparators' VBP to IREF
-     - the trimmed rows as they stand; the jitter bench (release 0.3, pending jitter) is to include the kick
+     - the trimmed rows as they stand; the jitter bench leaves the kick out as deterministic (it repeats each period) and says so (design notes, jitter estimate); the model's residual error is the comparators' kick on the threshold node, not on the gate line (design notes 49)
    * - DR-14
      - saturation margins that extraction, crossings and mismatch will eat
      - high
@@ -112,5 +112,5 @@ README's results table, which names its run, and in ``signoff/pending``.
    * - case 1
      - production trim refuses good dice whose 8 MHz point falls in a wide carry step
      - medium
-     - held for this design (largest step 0.58..0.62%, ordinary step about 0.30%); the rule for the production procedure (both neighbours, keep the better, refuse only above half the largest permitted step plus resolution) is on signoff/pending trim_procedure for release 0.3
-     - trimstep (row trim_step) in the clean-clone CI runs of 2026-12-25, commit 91e066f (schematic) and commit 90fbf24 (extracted trim resistor: 0.580..0.617%)
+     - held for this design (largest step 0.58..0.62%, ordinary step about 0.30%); the production procedure (weavosc/trim.py, release 0.3) counts both neighbours, keeps the better and refuses only above half the largest permitted step (0.5%) plus one count
+     - trimstep (row trim_step) in the clean-clone CI runs of 2026-12-25, commit 91e066f (schematic) and commit 90fbf24 (extracted trim resistor: 0.580..0.617%); tests/test_trim.py case carry_neighbour (a wide carry step makes a neighbour better than the rounded code) and carry_too_wide (refused)

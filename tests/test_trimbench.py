@@ -1,8 +1,11 @@
-"""The trim bench's guards of design review DR-8 (no simulation)."""
+"""The trim bench's guards of design review DR-8, and its use of the trim procedure (no simulation)."""
 
 import io
 
-from weavosc.trimbench import Bench, _deck
+import pytest
+
+from weavosc.trim import Refusal
+from weavosc.trimbench import Bench, _deck, counter_reading, trim
 
 
 def _lines(trim_point):
@@ -33,3 +36,41 @@ def test_readback_off_the_asked_point_is_refused():
                       ("trim_c104", 27.0, -20.0, 1.2, 1.2),
                       ("meas_c73", 105.0, 105.0, 1.08, 1.2)]
     assert [r[0] for r in bench.wrong_points()] == ["trim_c104", "meas_c73"]
+
+
+class _LineBench:
+    """Stands in for the simulations: t_half = t0 + slope * code, in ns."""
+
+    def __init__(self, t0, slope):
+        self.t0, self.slope, self.codes, self.log = t0, slope, [], io.StringIO()
+
+    def run(self, code, trim_point, temp_c, vdd_v):
+        self.codes.append(code)
+        return 1e9 / (2 * (self.t0 + self.slope * code)), temp_c, vdd_v
+
+
+def test_counter_reading_floors_and_saturates():
+    assert counter_reading(76, 8.0e6) == "76,32768,4096,1e+06,0"
+    assert counter_reading(76, 8.0e6 - 1.0) == "76,32767,4096,1e+06,0"
+    assert counter_reading(0, 16.0e6 - 245.0) == "0,65534,4096,1e+06,0"
+    assert counter_reading(0, 16.0e6) == "0,65535,4096,1e+06,1"
+
+
+def test_trim_counts_the_line_codes_and_three_verify_codes_once(tmp_path):
+    bench = _LineBench(80.0, -0.23)  # 8 MHz at code 76.09
+    decision, f_code, runs = trim(bench, tmp_path / "trim_counts.csv")
+    assert bench.codes == [40, 104, 75, 76, 77] and runs == 5
+    assert decision.code == 76 and f_code == pytest.approx(1e9 / (2 * (80.0 - 0.23 * 76)))
+    lines = (tmp_path / "trim_counts.csv").read_text().splitlines()
+    assert lines[1] == "code,count,window,ref_hz,overflow" and len(lines) == 7
+
+
+def test_trim_reuses_a_line_code_count(tmp_path):
+    bench = _LineBench(87.5, -0.24)  # 8 MHz at code 104.17
+    decision, _, runs = trim(bench, tmp_path / "trim_counts.csv")
+    assert bench.codes == [40, 104, 103, 105] and runs == 4 and decision.code == 104
+
+
+def test_a_die_out_of_reach_is_refused(tmp_path):
+    with pytest.raises(Refusal, match="out of this die's reach"):
+        trim(_LineBench(100.0, -0.2), tmp_path / "trim_counts.csv")

@@ -1,10 +1,13 @@
 """The trim bench (signoff command bench `trim`).
 
 For one process corner or mismatch sample it does what production does, in
-simulation: it counts the frequency at two codes at 27 C and 1.2 V, solves the
-linear half-period line for 8 MHz, verifies the rounded code (and, when that
-misses by more than half a step, the neighbour toward 8 MHz, keeping the
-better), then measures the chosen code at the row's supply and temperature.
+simulation, with the production procedure itself (weavosc.trim): it counts the
+frequency at the line codes at 27 C and 1.2 V, writes each count as the
+tester's frequency counter would read it to trim_counts.csv in the run
+folder, and lets weavosc.trim read that file: it names the codes to verify
+(the solved code and both neighbours), which are counted and added, and then
+decides the code or refuses the die. The chosen code is then measured at the
+row's supply and temperature. A refusal fails the bench.
 
 Every run is one count of benches/count.sp (weavosc.count: the macro started
 as it oscillates, eight periods counted after the settling that the settle
@@ -16,23 +19,31 @@ Each run reads its own temperature and supply back from the simulation
 (design review DR-8); the bench exits non-zero if one is not what it asked.
 
 Prints, as figures: freq_error_pct, code, trim_temp_c, trim_vdd_v,
-meas_temp_c, meas_vdd_v, trim_freq_error_pct (at 27 C, 1.2 V).
+meas_temp_c, meas_vdd_v, trim_freq_error_pct (simulated, at 27 C, 1.2 V),
+trim_verified_error_pct (from the counts, as the procedure judged it),
+trim_solved_code, trim_counts (trim runs made).
 """
 
+import math
 import os
 import pathlib
 import sys
 
 from . import count, trimline
+from . import trim as procedure
 from .deckbench import deck_text
 from .figures import require
 from .spice import SimulationError, run_deck
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.2
-COUNT_CODES = (40, 104)
 TEMP_TOL_C = 0.01
 VDD_TOL_V = 1e-3
+# the tester's counter: 4096 cycles of 1 MHz, 32768 counts at 8 MHz (about
+# 30 ppm a count); the 16-bit counter saturates at 16 MHz in this window
+COUNT_WINDOW = 4096
+COUNT_REF_HZ = 1.0e6
+COUNTS_FILE = "trim_counts.csv"
 
 
 def _deck(header, netlist, code, trim_point):
@@ -67,28 +78,43 @@ class Bench:
                 if abs(r[2] - r[1]) > TEMP_TOL_C or abs(r[4] - r[3]) > VDD_TOL_V]
 
 
-def trim(bench):
-    """Trim at 27 C, 1.2 V; returns (code, frequency there in Hz)."""
+def counter_reading(code, freq_hz):
+    """The counter file's line for a clock of freq_hz: whole cycles in the
+    window, saturating at 65535 with the overflow flag."""
+    n = math.floor(freq_hz * COUNT_WINDOW / COUNT_REF_HZ)
+    return (f"{code},{min(n, procedure.COUNT_MAX)},{COUNT_WINDOW},{COUNT_REF_HZ:g},"
+            f"{int(n > procedure.COUNT_MAX)}")
+
+
+def trim(bench, counts_path):
+    """Trim at 27 C, 1.2 V by weavosc.trim; returns its Decision, the simulated
+    frequency of the chosen code in Hz and the number of trim runs. Raises
+    weavosc.trim.Refusal where the procedure refuses."""
     at = (TRIM_TEMP_C, TRIM_VDD_V)
-    (c1, c2) = COUNT_CODES
-    f1, _, _ = bench.run(c1, True, *at)
-    f2, _, _ = bench.run(c2, True, *at)
-    real = trimline.solve(c1, f1, c2, f2)
-    code = trimline.nearest_code(real)
-    bench.log.write(f"line through codes {c1}, {c2}: 8 MHz at code {real:.3f}\n")
-    f = {c1: f1, c2: f2}
-    if code not in f:
-        f[code] = bench.run(code, True, *at)[0]
-    # one more step toward 8 MHz where the verified code misses by more than
-    # half an ordinary step (a wide carry step can leave the best code there)
-    if abs(trimline.error_pct(f[code])) > 0.5 * trimline.step_pct(c1, f1, c2, f2, code):
-        other = trimline.neighbour(code, f[code])
-        if other is not None:
-            if other not in f:
-                f[other] = bench.run(other, True, *at)[0]
-            if abs(trimline.error_pct(f[other])) < abs(trimline.error_pct(f[code])):
-                code = other
-    return code, f[code]
+    f = {}
+    with open(counts_path, "w") as out:
+        out.write("# trim bench: counts of the simulated clock at 27 C, 1.2 V, "
+                  f"floor(f * {COUNT_WINDOW} / {COUNT_REF_HZ:g} Hz)\n{procedure.HEADER}\n")
+
+    def count_at(codes):
+        for code in codes:
+            f[code] = bench.run(code, True, *at)[0]
+            with open(counts_path, "a") as out:
+                out.write(counter_reading(code, f[code]) + "\n")
+
+    count_at(procedure.LINE_CODES)
+    step = procedure.decide_file(counts_path)
+    if isinstance(step, procedure.Plan):
+        line_codes = ", ".join(map(str, procedure.LINE_CODES))
+        bench.log.write(f"line through codes {line_codes}: 8 MHz at code {step.solved:.3f}; "
+                        f"next = {' '.join(map(str, step.codes))}\n")
+        count_at(step.codes)
+        step = procedure.decide_file(counts_path)
+    if not isinstance(step, procedure.Decision):
+        raise procedure.Refusal(f"still asks for codes {step.codes} after the verify counts")
+    bench.log.write(f"code = {step.code}, verified error {step.error_pct:+.5f}% "
+                    f"(bound {step.bound_pct:.5f}%)\n")
+    return step, f[step.code], len(f)
 
 
 def main():
@@ -104,8 +130,14 @@ def main():
     with open(workdir / "trim_log.txt", "w") as log:
         try:
             bench = Bench(workdir, header, netlist, log)
-            code, f_trim = trim(bench)
+            decision, f_trim, runs = trim(bench, workdir / COUNTS_FILE)
+            code = decision.code
             f_meas, t_read, v_read = bench.run(code, False, temp_c, vdd_v)
+        except procedure.Refusal as exc:
+            log.write(f"refused by the trim procedure: {exc}\n")
+            print(f"trim bench: refused by the trim procedure: {exc}", file=sys.stderr)
+            report_wrong_points(bench, log)
+            return 1
         except (SimulationError, trimline.TrimError, ValueError) as exc:
             log.write(f"failed: {exc}\n")
             print(f"trim bench failed: {exc}", file=sys.stderr)
@@ -115,20 +147,28 @@ def main():
         worst_v = max(trim_rows, key=lambda r: abs(r[4] - r[3]))
         print(f"freq_error_pct = {trimline.error_pct(f_meas):.5f}")
         print(f"trim_freq_error_pct = {trimline.error_pct(f_trim):.5f}")
+        print(f"trim_verified_error_pct = {decision.error_pct:.5f}")
+        print(f"trim_solved_code = {decision.solved:.3f}")
+        print(f"trim_counts = {runs}")
         print(f"code = {code}")
         print(f"trim_temp_c = {worst_t[2]:.4f}")
         print(f"trim_vdd_v = {worst_v[4]:.5f}")
         print(f"meas_temp_c = {t_read:.4f}")
         print(f"meas_vdd_v = {v_read:.5f}")
-        wrong = bench.wrong_points()
-        if wrong:
-            for r in wrong:
-                msg = (f"{r[0]} ran at {r[2]:.4f} C and {r[4]:.5f} V; "
-                       f"asked {r[1]:g} C and {r[3]:g} V")
-                log.write(msg + "\n")
-                print("trim bench: " + msg, file=sys.stderr)
+        if report_wrong_points(bench, log):
             return 1
     return 0
+
+
+def report_wrong_points(bench, log):
+    """Log and print each run made off its asked point (DR-8); True if any."""
+    wrong = bench.wrong_points()
+    for r in wrong:
+        msg = (f"{r[0]} ran at {r[2]:.4f} C and {r[4]:.5f} V; "
+               f"asked {r[1]:g} C and {r[3]:g} V")
+        log.write(msg + "\n")
+        print("trim bench: " + msg, file=sys.stderr)
+    return bool(wrong)
 
 
 if __name__ == "__main__":

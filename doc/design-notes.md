@@ -978,3 +978,41 @@ core): freq_error_pct +0.410% at tt, +0.407% at slow, +0.488% at fast (code
     80% crossings of A after the settling instant, which at code 64 fell on
     either side of a reset (slope_a negative). Fix: every measure runs from
     A's first decision after the settling.
+
+## Release 0.3: production trim procedure
+
+weavosc/trim.py (`python3 -m weavosc.trim COUNTFILE`) is the procedure that
+ships, and the trim bench calls it. The rule (architecture, Production trim;
+design review DR-9 and the second review's case 1): count codes 40 and 104,
+solve the half-period line for 8 MHz, round into 0..127, count that code and
+both neighbours (a line code's count is reused), keep the one nearest 8 MHz,
+and accept it only within half the largest permitted step (0.5%) plus one
+count (0.503% for 4096 cycles of 1 MHz). The counter file is CSV with the
+header `code,count,window,ref_hz,overflow`, one reading a line, `#` comments;
+a reading is count * ref_hz / window. All readings of a file must share one
+window and one reference frequency, because readings are compared in counts.
+Readings of one code within one count are averaged. Exit 0 prints `code = N`
+and `error_pct`; exit 3 prints `next = ...` when only the line codes are
+there; exit 1 is a refusal, with the reason on stderr; exit 2 is a wrong
+command line. The trim bench writes each simulated frequency as the counter
+reads it (floor(f * 4096 / 1 MHz), 65535 with the overflow flag above 16 MHz)
+to trim_counts.csv in the run folder and takes the code from the procedure.
+A point costs 5 trim runs plus the measurement (4 trim runs where a verify
+code is a line code or the code is 0 or 127), against 4 or 5 runs before.
+The DR-17 cost table has not been measured again.
+
+51. **The rounded code was often not the best at fast.** In `signoff sim
+    signoff/weavosc.toml trim --corner fast` (nominal and 20 samples, 126
+    points, all accepted), the rounded code had a neighbour nearer 8 MHz in
+    6 of the 20 samples. The 8 MHz crossing interpolated from the three
+    verify counts lay -0.33..+0.23 code from the solved code: the fast process
+    trims at codes 2..15, outside the line codes' span, and the counted steps
+    there run 0.26..0.33%. The neighbour counts caught each one. Verified
+    errors: -0.156..+0.107% against 0.503% (nominal code 11, +0.104%).
+    Trimmed rows at fast: -0.73..+0.77% nominal, -1.38..+1.04% over the
+    samples. No fix needed.
+52. **A command-line test matched the wrong line.** The test of a line-codes
+    file checked that `code =` was not in stdout, but `solved_code = ...`
+    contains it. Fix: the test looks for a line that starts with `code =`.
+    Run: `python3 -m pytest -q tests/test_trim.py` (1 failed, 46 passed; then
+    47 passed).
