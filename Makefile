@@ -79,6 +79,16 @@ logic:
 lint:
 	verilator --lint-only -Wall rtl/weavosc_ctrl.sv
 
+# the control logic through the kit's stock OpenROAD flow into build/flow/
+# (flow/run.sh), and the routed layout's plot for the datasheet
+FLOW_GDS := build/flow/results/ihp-sg13g2/weavosc_ctrl/base/6_final.gds
+.PHONY: flow flow-plot
+flow:
+	sh flow/run.sh build/flow
+
+flow-plot: flow
+	$(KLAYOUT) -zz -r flow/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/plots/layout_weavosc_ctrl.png
+
 clean:
 	rm -rf build
 
@@ -87,3 +97,12 @@ clean:
 .PHONY: model-records
 model-records: extracted
 	$(PY) -m weavosc.records
+
+# the datasheet's characteristics table and plots from one signoff run folder
+# of signoff/weavosc.toml, captioned with RUN_DESC (doc/datasheet.md)
+RUN      ?= build/signoff/weavosc
+RUN_DESC ?= the signoff run in $(RUN)
+.PHONY: datasheet
+datasheet:
+	$(PY) -m weavosc.datasheet_table $(RUN) "$(RUN_DESC)"
+	$(PY) -m weavosc.datasheet_plots $(RUN) "$(RUN_DESC)"

@@ -1,0 +1,148 @@
+"""The datasheet's electrical characteristics from one `signoff run`.
+
+    python3 -m weavosc.datasheet_table RUN_FOLDER "run description" [DATASHEET]
+
+RUN_FOLDER is signoff's folder of the run of signoff/weavosc.toml
+(build/signoff/weavosc); the figures come from its spec/values.csv and, for
+figures that no row judges (the untrimmed frequency and supply current at
+slow and fast), from the osc bench's own log at each corner. The table
+replaces what stands between `<!-- characteristics -->` and
+`<!-- /characteristics -->` in DATASHEET (doc/datasheet.md).
+"""
+
+import csv
+import pathlib
+import sys
+
+from . import F_TARGET_HZ
+from .figures import parse_figures
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- characteristics -->", "<!-- /characteristics -->"
+CORNERS = ("slow", "tt", "fast")
+SOURCE = {"configured": "E", "schematic": "E+S"}
+
+# parameter, conditions, row, unit, scale, source override
+ROWS = [
+    ("Frequency after one trim at 27 C, 1.2 V", "tt, slow, fast; 1.08 and 1.32 V; -20, 27, 105 C",
+     "trimmed_accuracy", "MHz", "freq", None),
+    ("Frequency after one trim, mismatch", "tt, 20 fixed-seed samples, the same 6 points",
+     "trimmed_accuracy_mismatch", "MHz", "freq", None),
+    ("Frequency at code 1 (trim range, low end)", "each process, 27 C, 1.2 V",
+     "trim_reach_high", "MHz", None, None),
+    ("Frequency at code 126 (trim range, high end)", "each process, 27 C, 1.2 V",
+     "trim_reach_low", "MHz", None, None),
+    ("Largest step between adjacent codes", "each corner, codes 0..127",
+     "trim_step", "%", None, None),
+    ("Untrimmed spread, sigma over mean", "tt, code 64, 20 samples",
+     "untrimmed_sigma", "", None, None),
+    ("Duty cycle", "each corner, code 64, 50 fF", "duty_cycle", "%", None, None),
+    ("Clock error 5 us after a supply ramp", "each corner, ramps of 1 and 10 us",
+     "startup_settling", "%", None, None),
+    ("Clock error from 2 us after a code change", "each corner, code 64 to 0 and to 127",
+     "codestep_settling", "%", None, None),
+    ("Reference current I_REF", "each corner", "refout_iref_window", "uA", None, None),
+    ("Reference current change, output 0.35 V to VDD - 0.35 V", "slow",
+     "iref_compliance", "%", None, None),
+    ("Reference positive loop gain, largest magnitude", "each corner", "ref_loop_gain", "", None, None),
+    ("Threshold V_TH, highest", "code 0, 1.08 V, -20/27/105 C, each process",
+     "vth_bound", "mV", None, None),
+    ("Reset switch leakage, share of I_CH", "each corner, 0.45 V", "reset_leakage", "%", None, None),
+    ("Comparator input offset, sigma", "tt, 20 samples", "comparator_offset", "mV", None, None),
+    ("Period jitter, estimate from .noise", "each corner, near the trimmed code",
+     "period_jitter", "ps", None, "N"),
+    ("Model frequency against transistors", "each corner, codes 0, 64, 127",
+     "model_accuracy", "%", None, "M"),
+]
+
+
+def values(run):
+    """{row: [(place, value, netlist)]} from spec/values.csv."""
+    out = {}
+    with open(run / "spec" / "values.csv", newline="") as f:
+        for r in csv.DictReader(f):
+            try:
+                out.setdefault(r["row"], []).append((r["where"], float(r["value"]), r["netlist"]))
+            except ValueError as exc:
+                raise ValueError(f"unparsed value in {run}/spec/values.csv: {r}") from exc
+    return out
+
+
+def typical(entries):
+    """The tt value if there is one place at tt (with nothing else named), else None."""
+    tt = [v for w, v, _ in entries if w == "tt" or w.startswith("tt ") and "sample" not in w
+          and "=" not in w]
+    return tt[0] if len(tt) == 1 else None
+
+
+def fmt(v, unit):
+    if v is None:
+        return "-"
+    if unit == "MHz":
+        return f"{v:.3f}"
+    return f"{v:.4g}" if abs(v) >= 10 else f"{v:.3g}"
+
+
+def osc_figures(run, corner):
+    log = run / "spec" / "osc" / corner / "command.log"
+    figs = parse_figures(log.read_text())
+    for name in ("freq_mhz", "idd_ua"):
+        if not isinstance(figs.get(name), float):
+            raise ValueError(f"{log}: no {name}")
+    return figs
+
+
+def table(run):
+    vals = values(run)
+    lines = ["| parameter | conditions | min | typ | max | unit | from |",
+             "|---|---|---|---|---|---|---|"]
+    osc = {c: osc_figures(run, c) for c in CORNERS}
+    lines.append("| Frequency at reset code 64, untrimmed | slow / tt / fast corner | "
+                 f"{osc['slow']['freq_mhz']:.3f} | {osc['tt']['freq_mhz']:.3f} | "
+                 f"{osc['fast']['freq_mhz']:.3f} | MHz | E+S |")
+    for name, cond, row, unit, scale, src in ROWS:
+        entries = vals.get(row)
+        if not entries:
+            raise ValueError(f"row {row} has no value in {run}/spec/values.csv")
+        vs = [v for _, v, _ in entries]
+        typ = typical(entries)
+        if scale == "freq":
+            to_f = lambda e: F_TARGET_HZ / 1e6 * (1 + e / 100)  # noqa: E731
+            lo, hi = to_f(min(vs)), to_f(max(vs))
+            t = None
+            extra = f" ({min(vs):+.2f} to {max(vs):+.2f}% of 8 MHz)"
+        else:
+            lo, hi, t, extra = min(vs), max(vs), typ, ""
+        if len(vs) == 1:
+            # one place: typical at tt, else the figure at its one corner as the bound
+            at_tt = entries[0][0].startswith("tt")
+            lo, t, hi = None, vs[0] if at_tt else None, None if at_tt else vs[0]
+        source = src or SOURCE.get(entries[0][2], entries[0][2])
+        lines.append(f"| {name}{extra} | {cond} | {fmt(lo, unit)} | {fmt(t, unit)} | "
+                     f"{fmt(hi, unit)} | {unit} | {source} |")
+    lines.append("| Supply current, oscillating, 50 fF on CLK | slow / tt / fast corner | "
+                 f"{osc['slow']['idd_ua']:.1f} | {osc['tt']['idd_ua']:.1f} | "
+                 f"{osc['fast']['idd_ua']:.1f} | uA | E+S |")
+    return lines
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print(__doc__, file=sys.stderr)
+        return 2
+    run, desc = pathlib.Path(argv[1]), argv[2]
+    sheet = pathlib.Path(argv[3]) if len(argv) == 4 else ROOT / "doc" / "datasheet.md"
+    text = sheet.read_text()
+    if BEGIN not in text or END not in text:
+        print(f"{sheet}: no {BEGIN} ... {END}", file=sys.stderr)
+        return 1
+    body = [BEGIN, "", f"Generated by `python3 -m weavosc.datasheet_table` from {desc}.", ""]
+    body += table(run) + ["", END]
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    sheet.write_text(head + "\n".join(body) + tail)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

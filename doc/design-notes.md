@@ -1016,3 +1016,92 @@ The DR-17 cost table has not been measured again.
     contains it. Fix: the test looks for a line that starts with `code =`.
     Run: `python3 -m pytest -q tests/test_trim.py` (1 failed, 46 passed; then
     47 passed).
+
+## Release 0.3: control logic flow
+
+rtl/weavosc_ctrl.sv alone through the kit's stock OpenROAD-flow-scripts
+(ihp-sg13g2 platform, $FLOW_HOME's Makefile) by flow/run.sh WORKDIR, with
+flow/config.mk and flow/weavosc_ctrl.sdc: synthesis (yosys with read_slang),
+floorplan, place, CTS, route, final; every output under WORKDIR. `make flow`
+runs it into build/flow/, `make flow-plot` draws
+doc/plots/layout_weavosc_ctrl.png from its 6_final.gds (flow/plot.py). The
+bench `flow` (weavosc/flowbench.py) runs the script into its run folder and
+reads the router's DRC count and antenna check from 5_2_route.log, unrouted
+nets and the four slacks from OpenSTA on 6_final.odb and 6_final.spef with
+one corner's Liberty at a time and flow/weavosc_ctrl.sdc, clocks propagated.
+
+### Constraints
+
+- clk at 50 ns (20 MHz). The macro makes 12.3 MHz at code 127 at the fast
+  process (model records) and the trim reads up to 16 MHz as plausible
+  (DR-9); 25% over 16 MHz keeps a fast die counted right. Rising edges only,
+  so the duty cycle does not enter.
+- ref_clk at 50 ns too: the tester's reference is 1 MHz, and an SoC may time
+  the window from a crystal clock of 10 to 20 MHz; a 16-bit decrement meets
+  20 MHz with 32 ns to spare at slow, so the faster target costs nothing.
+- set_clock_groups -asynchronous between them: the domains meet only through
+  two-flop synchronisers and the count bus, which is still for a ref_clk
+  period before it is sampled (the RTL's crossing note). No timing bound
+  stands on the crossing; it rests on that protocol, which the logic bench
+  checks.
+- start and n_ref in, count, overflow and done out on ref_clk, clk_ready on
+  clk: 15 ns (30%) outside for setup, 0 ns for hold; inputs driven by
+  sg13g2_buf_4, outputs loaded with 10 fF. The delays count from the clock
+  at the port, so after CTS the registers' insertion delay (about 0.4 ns at
+  slow) widens setup and narrows hold; the flow's hold repair covers it.
+- rst_n is a false path: it asserts asynchronously and is released through
+  two flops in each domain; the synchronised resets are timed (recovery and
+  removal).
+- set_timing_derate -early 0.95 -late 1.05 in the SDC (the flow carries it
+  into every stage's SDC); clock uncertainty 0.2 ns setup, 0.05 ns hold.
+- CORNERS = slow fast (the platform's 1.08 V 125 C and 1.32 V -40 C Liberty),
+  HOLD_SLACK_MARGIN = 0.05 ns, CTS_CLUSTER_SIZE = 8 (the Liberty's fanout of
+  8), CTS_BUF_DISTANCE = 100, fillers without decap cells, NUM_CORES = 2;
+  CORE_UTILIZATION 40%.
+
+### Figures
+
+`signoff sim signoff/weavosc.toml flow --corner tt` (no corners: one run):
+
+| figure | value |
+|---|---|
+| drc_violations (detailed route, last iteration) | 0 |
+| route_violations (antenna nets after detailed route) | 0 |
+| unrouted_nets | 0 |
+| setup_slack_slow_ns | 32.13 |
+| hold_slack_slow_ns | 0.242 |
+| setup_slack_fast_ns | 33.68 |
+| hold_slack_fast_ns | 0.074 |
+| cell_count (no fillers) | 468 |
+| core_area_um2 / die_area_um2 | 15154 / 25910 (161 um square) |
+
+Synthesis gives 376 cells, 73 of them flip-flops (the 16-bit window, counter
+and result registers); the flow adds the clock tree (25 cells) and repair
+buffers. The worst setup path is start into the count register at ref_clk;
+the worst hold is the clk reset synchroniser's second flop at fast. The
+flow's own multi-corner report gave 0.0734 ns hold and 32.13 ns setup. The
+SPEF is the flow's one nominal RCX extraction, read at both corners.
+
+Cost, `/usr/bin/time -v` on the signoff sim command: 91 s wall, 100 s user
+and 14 s system, 1.9 core-minutes (an earlier identical run: 87 s, 1.8), most
+of it the detailed router (40 s on two threads).
+
+### What failed on the way
+
+53. **Routing on the platform's tracks.** The first run (flow/run.sh into a
+    scratch folder, stock make_tracks.tcl and fastroute.tcl) routed clean,
+    but the detailed router took 166 s (234 violations in its first pass,
+    five more passes) and global routing 29 s: 384 s of CPU for the whole
+    flow. Cause: the platform's Metal2 and Metal4 tracks at 0.42 um in x miss
+    the 0.48 um sites (signoff help closing, ihp-sg13g2). Fix: flow/tracks.tcl
+    puts Metal1 to Metal5 at 0.48 in x and 0.42 in y, and the global router
+    takes a 0.3 layer adjustment: routing 40 s and 6 s, 107 s of CPU for the
+    flow, still no violation.
+54. **Density rules in the flow's KLayout DRC.** The flow's `make drc`
+    (platform deck sg13g2_minimal.lydrc) on the routed GDS, run once by hand
+    and not part of the bench, gave 15 markers, every one a whole-die
+    density or fill rule (M1.j/k to M5.j/k, their MxFil rules, AFil, GFil,
+    TM1.c/d, TM2.c/d) and none other. Cause: no metal fill on a 161 um block.
+    The stock density fill (USE_FILL = 1) cleared TM1 and TM2 only and left
+    12. Not fixed: fill belongs to the die that places the block; the flow
+    leaves USE_FILL off.
