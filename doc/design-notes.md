@@ -1105,3 +1105,14 @@ of it the detailed router (40 s on two threads).
     The stock density fill (USE_FILL = 1) cleared TM1 and TM2 only and left
     12. Not fixed: fill belongs to the die that places the block; the flow
     leaves USE_FILL off.
+
+## Release 0.3: the whole run
+
+55. **Benches with no corners ran at every corner.** In the clean-clone CI
+    run of commit e2e539e the rules, logic and flow benches, each with
+    `no_corners`, ran once at each of tt, slow and fast (three run folders
+    each, the same figures), since their rows named no corners: the flow
+    three times (about 5.7 core-minutes where 1.9 serve). Fix: every row of
+    those benches says `corners = ["tt"]` with its reason, as the issue asks
+    (own rows at one corner). Run: `bash .ci/run` in /work/ci9 (SIGNOFF PASS
+    on all four configurations, 136.0 core-minutes for make test).
