@@ -45,14 +45,14 @@ ROWS = [
     ("Reference current change, output 0.35 V to VDD - 0.35 V", "slow",
      "iref_compliance", "%", None, None),
     ("Reference positive loop gain, largest magnitude", "each corner", "ref_loop_gain", "", None, None),
-    ("Threshold V_TH, highest", "code 0, 1.08 V, -20/27/105 C, each process",
+    ("Threshold V_TH at code 0 (its highest V_TH)", "1.08 V; -20, 27, 105 C; each process",
      "vth_bound", "mV", None, None),
     ("Reset switch leakage, share of I_CH", "each corner, 0.45 V", "reset_leakage", "%", None, None),
     ("Comparator input offset, sigma", "tt, 20 samples", "comparator_offset", "mV", None, None),
     ("Period jitter, estimate from .noise", "each corner, near the trimmed code",
      "period_jitter", "ps", None, "N"),
     ("Model frequency against transistors", "each corner, codes 0, 64, 127",
-     "model_accuracy", "%", None, "M"),
+     "model_accuracy", "%", None, "M against E+S"),
 ]
 
 

@@ -1116,3 +1116,50 @@ of it the detailed router (40 s on two threads).
     those benches says `corners = ["tt"]` with its reason, as the issue asks
     (own rows at one corner). Run: `bash .ci/run` in /work/ci9 (SIGNOFF PASS
     on all four configurations, 136.0 core-minutes for make test).
+
+### Simulation cost (release 0.3)
+
+Measured in the clean-clone CI run of commit e219b12 (2026-12-25, 8 cores):
+`make test` took 1066 s and 127.8 core-minutes of CPU time (GNU time over
+make), of which the four `signoff run`s took 1050 s and 127.5 core-minutes.
+On a 2-core machine that is about 64 minutes, against CI's 120-minute stop
+and the 180-core-minute bound. The table is `python3 -m weavosc.cost` on
+that run's folders (each run's first to last file time, one single-threaded
+ngspice a run; the flow runs on two threads, so its row is wall time: its
+CPU time was 1.9 core-minutes in the helper's measurement, design notes,
+control logic flow). The trim bench is 79% of the whole: the production
+procedure counts the solved code and both neighbours, so a point is 5 trim
+counts (4 where a code repeats) and a measurement, against 4 or 5 runs in
+all before (74.4 core-minutes in the run of commit 1fceb7a, 100.4 now).
+
+| configuration | bench | runs | core-minutes |
+|---|---|---|---|
+| weavosc | trim | 138 | 100.4 |
+| weavosc | osc | 29 | 5.3 |
+| weavosc | startup | 6 | 4.9 |
+| weavosc | settle | 3 | 4.8 |
+| weavosc | codestep | 6 | 2.5 |
+| weavosc | model | 3 | 1.5 |
+| weavosc | lockup_mid | 3 | 1.5 |
+| weavosc | lockup | 3 | 1.4 |
+| weavosc | flow | 1 | 1.3 |
+| weavosc | compdelay | 9 | 1.2 |
+| weavosc | fault timing_cap_small | 1 | 0.5 |
+| weavosc | startstate | 3 | 0.4 |
+| weavosc | jitter | 3 | 0.3 |
+| weavosc | fault ref_m5_full_size | 1 | 0.3 |
+| weavosc | fault ctrl_counter_wraps | 1 | 0.2 |
+| weavosc | logic | 1 | 0.1 |
+| weavosc | compoffset | 20 | 0.1 |
+| weavosc | lockup_latch | 3 | 0.1 |
+| weavosc | fault rtrim_drops_tie | 1 | 0.1 |
+| weavosc_rtrim | trimstep | 3 | 0.0 |
+| weavosc_ref_core | refcore | 3 | 0.0 |
+| weavosc | mirror | 3 | 0.0 |
+| weavosc | trimstep | 3 | 0.0 |
+| weavosc | refout | 3 | 0.0 |
+| weavosc | loopgain | 3 | 0.0 |
+| weavosc_mirror | mirror_alone | 3 | 0.0 |
+| weavosc | fault trim_drops_override | 1 | 0.0 |
+| weavosc | rules | 1 | 0.0 |
+| all | | 258 | 127.0 |
