@@ -9,23 +9,28 @@ VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
 .include spice/weavosc_ref.spice
 .include benches/trimdrv.spice
+.include benches/replica.spice
 XREF vdd 0 iref irefc weavosc_ref
 XMIR vdd 0 iref irefc icha ichb inn weavosc_mirror
 VCHA icha 0 0.2
 VCHB ichb 0 0.2
 XRT vdd 0 inn t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim
-* trim pins through kit-sized drivers (design review DR-15)
-xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
+* trim pins through the kit-sized drivers' output resistance and capacitance (DR-15)
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 * A ramps at {slope} (I_CH / C_eff at tt); B's pulse sets the latch to A charging
 VINA ina 0 PWL(0 0 {t0} 0 {t0 + 0.9/slope} 0.9)
 VINB inb 0 PWL(0 0.6 5n 0.6 8n 0)
 XCA vdda 0 ina inn sa iref weavosc_comp
+* V_SDsat of A's tail unit from a replica on its nets (DR-18)
+xrt1 xca.tail iref vdda vdda pcopy w=3u l=2u ng=1 ; replica of weavosc_comp XMT1
 XCB vdd 0 inb inn sb iref weavosc_comp
 XL vdd 0 sa sb rsta rstb clk weavosc_latch
 XTIM 0 ca cb rsta rstb weavosc_timing
 VCA ca 0 0
 VCB cb 0 0
 CCLK clk 0 50f
+* the ramp's slope as a node, for the headroom rule
+bslope ssense 0 v = {slope}
 .save v(ina) v(inn) v(sa) v(sb) v(rsta) v(rstb) v(clk) v(vdd) i(vdda) v(xca.tail)
 .control
 tran 0.1n 1.7u 0 0.2n
@@ -43,9 +48,9 @@ print vth_mv td_ns comp_idd_ua
 alter vina dc=$&vth_v
 op
 let vsg_in = v(xca.tail) - v(inn)
-let vsdsat = @n.xca.xmt1.nsg13_lv_pmos[vdss]
+let vsdsat = @n.xrt1.xr.nsg13_lv_pmos[vdss]
 print vsg_in vsdsat
-let headroom_mv = (v(vdd) - (v(inn) + 3.5e6*tran1.td_s + vsg_in + vsdsat + 0.05))*1000
+let headroom_mv = (v(vdd) - (v(inn) + v(ssense)*tran1.td_s + vsg_in + vsdsat + 0.05))*1000
 print headroom_mv
 .endc
 .end

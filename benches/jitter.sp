@@ -16,7 +16,7 @@ vca cah 0 {vca}
 hch hch 0 vsa 1
 * threshold resistor at the code, its pins through the kit-sized drivers (DR-15)
 xrt vdd 0 vth t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim
-xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 * comparator A: INP from vinp (set to the trip point below), INN the real V_TH node
 vinp inpa 0 {vca} ac 1
 xca vdd 0 inpa vth sa iref weavosc_comp

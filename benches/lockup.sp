@@ -7,8 +7,8 @@ weavosc lockup: the whole macro from both timing capacitors at VDD (DR-7)
 VDD vdd 0 {vdd}
 Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
 CL clk 0 50f
-* trim pins through kit-sized drivers (design review DR-15)
-xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
+* trim pins through the kit-sized drivers' output resistance and capacitance (DR-15)
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 .ic v(xdut.ca)={vdd} v(xdut.cb)={vdd}
 
 * DR-12 reset leakage probe: CA of a second timing block at 0.45 V (the highest V_TH), RSTA low

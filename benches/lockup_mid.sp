@@ -7,8 +7,8 @@ weavosc lockup_mid: the whole macro from a mid-rail latch (DR-7)
 VDD vdd 0 {vdd}
 Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
 CL clk 0 50f
-* trim pins through kit-sized drivers (design review DR-15)
-xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
+* trim pins through the kit-sized drivers' output resistance and capacitance (DR-15)
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 .ic v(xdut.xlat.q)={vdd/2} v(xdut.xlat.qb)={vdd/2}
 
 .tran 0.1n 9u 0 1n

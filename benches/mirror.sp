@@ -3,20 +3,7 @@ weavosc mirror: the bias chain (reference and mirror bank), output currents and 
 
 .include spice/weavosc_ref.spice
 
-.subckt pcopy d g s b w=3u l=2u ng=1
-ed rd 0 d 0 1
-eg rg 0 g 0 1
-es rs 0 s 0 1
-eb rb 0 b 0 1
-xr rd rg rs rb sg13_lv_pmos w={w} l={l} ng={ng}
-.ends pcopy
-.subckt ncopy d g s b w=0.6u l=5u ng=1
-ed rd 0 d 0 1
-eg rg 0 g 0 1
-es rs 0 s 0 1
-eb rb 0 b 0 1
-xr rd rg rs rb sg13_lv_nmos w={w} l={l} ng={ng}
-.ends ncopy
+.include benches/replica.spice
 
 vdd   vdd 0 {vdd}
 xref  vdd 0 iref irefc weavosc_ref

@@ -9,7 +9,7 @@ xmir vdd 0 iref irefc cha chb ith weavosc_mirror
 * I_TH read in series with R_T
 vith ith vth 0
 xrt vdd 0 vth t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim
-xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
+xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 * the charging legs held; B at 0 V as while A charges
 vcha cha 0 0
 vchb chb 0 0

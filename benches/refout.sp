@@ -3,20 +3,7 @@ weavosc refout: reference output compliance, IREF swept from 0.35 V to VDD - 0.3
 * margins V_DS - V_DSsat at the sweep's low end from replicas driven from the cell's nets (DR-18)
 .include spice/weavosc_ref.spice
 
-.subckt pcopy d g s b w=8u l=2u ng=4
-ed rd 0 d 0 1
-eg rg 0 g 0 1
-es rs 0 s 0 1
-eb rb 0 b 0 1
-xr rd rg rs rb sg13_lv_pmos w={w} l={l} ng={ng}
-.ends pcopy
-.subckt ncopy d g s b w=0.6u l=5u ng=1
-ed rd 0 d 0 1
-eg rg 0 g 0 1
-es rs 0 s 0 1
-eb rb 0 b 0 1
-xr rd rg rs rb sg13_lv_nmos w={w} l={l} ng={ng}
-.ends ncopy
+.include benches/replica.spice
 
 xref vdd 0 iref irefc weavosc_ref
 vdd vdd 0 {vdd}

@@ -13,7 +13,7 @@ xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}
 Btr trs 0 V = {tramp}
 
 .tran 0.1n {tramp+9u} 0 1n
-.save v(clk) v(vdd) v(trs)
+.save v(clk) v(vdd) v(trs) v(xdut.vth) v(xdut.ca)
 
 .control
 run
@@ -43,7 +43,7 @@ let f_early_mhz = 1/(s_r2 - s_r1)/1e6
 echo "settle_error_pct = $&settle_error_pct"
 echo "f_final_mhz = $&f_final_mhz"
 echo "f_early_mhz = $&f_early_mhz"
-* the ramp and the clock, for the datasheet's start-up plot
-wrdata startup_wave.txt v(vdd) v(clk)
+* the start's peaks, first edge and settling (weavosc/startup.py, DR-19); the datasheet's plot
+wrdata startup_wave.txt v(vdd) v(clk) v(xdut.vth) v(xdut.ca)
 .endc
 .end

@@ -23,3 +23,30 @@ xp5 T5 a5 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 xn6 T6 a6 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 xp6 T6 a6 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 .ends trimpins
+* trimstatic: the seven pins at a static code, each driver as its output resistance and
+* capacitance (a count needs no edges; codestep keeps the transistors above)
+* measured on the stage above: R_on 0.98 (tt) to 1.22 kohm (slow) pulling low, 1.34 (fast)
+* to 2.24 kohm (slow) pulling high; slow's taken; 2.2 fF of drains and overlaps at tt
+.subckt trimstatic VDD VSS T0 T1 T2 T3 T4 T5 T6 code=64 rlo=1.22k rhi=2.24k cout=2.2f
+vb0 b0 VSS {vdd*(floor(code/1)-2*floor(code/2))}
+vb1 b1 VSS {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2 VSS {vdd*(floor(code/4)-2*floor(code/8))}
+vb3 b3 VSS {vdd*(floor(code/8)-2*floor(code/16))}
+vb4 b4 VSS {vdd*(floor(code/16)-2*floor(code/32))}
+vb5 b5 VSS {vdd*(floor(code/32)-2*floor(code/64))}
+vb6 b6 VSS {vdd*(floor(code/64)-2*floor(code/128))}
+r0 b0 T0 {(floor(code/1)-2*floor(code/2)) > 0.5 ? rhi : rlo}
+r1 b1 T1 {(floor(code/2)-2*floor(code/4)) > 0.5 ? rhi : rlo}
+r2 b2 T2 {(floor(code/4)-2*floor(code/8)) > 0.5 ? rhi : rlo}
+r3 b3 T3 {(floor(code/8)-2*floor(code/16)) > 0.5 ? rhi : rlo}
+r4 b4 T4 {(floor(code/16)-2*floor(code/32)) > 0.5 ? rhi : rlo}
+r5 b5 T5 {(floor(code/32)-2*floor(code/64)) > 0.5 ? rhi : rlo}
+r6 b6 T6 {(floor(code/64)-2*floor(code/128)) > 0.5 ? rhi : rlo}
+c0 T0 VSS {cout}
+c1 T1 VSS {cout}
+c2 T2 VSS {cout}
+c3 T3 VSS {cout}
+c4 T4 VSS {cout}
+c5 T5 VSS {cout}
+c6 T6 VSS {cout}
+.ends trimstatic

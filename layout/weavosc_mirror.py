@@ -3,22 +3,24 @@
 #
 # the ITH and ICHB tracks run the whole A1..A2 width, as ICHA must: ICHA and ICHB
 # then carry the same wiring (duty cycle), at a little more load on ICHB and ITH.
+# both rows end in dummies, so every unit main and cascode has a like neighbour
+# on both sides; the cascode dummies are shorted to VDD (LVS drops them).
 
 import os
 import klayout.db as db
 
 # XMR   NR   IREF VDD VDD sg13_lv_pmos w=3u l=2u ng=1   (and XMA1..XMT2, XMD1, XMD2)
 MAIN_W, MAIN_L, MAIN_NG = "3u", "2u", "1"
-# XCR   IREF IREFC NR  VDD sg13_lv_pmos w=10u l=0.5u ng=2   (and XCA1..XCT2)
+# XCR   IREF IREFC NR  VDD sg13_lv_pmos w=10u l=0.5u ng=2   (and XCA1..XCT2, dummies XCD1, XCD2)
 CASC_W, CASC_L, CASC_NG = "10u", "0.5u", "2"
 # XB1   NBC  IREFC VDD VDD sg13_lv_pmos w=0.7u l=2u ng=1
 XB1_W, XB1_L, XB1_NG = "0.7u", "2u", "1"
 # XB2   IREFC IREFC NBC VDD sg13_lv_pmos w=10u l=0.5u ng=2
 XB2_W, XB2_L, XB2_NG = "10u", "0.5u", "2"
 
-# slot order of both rows; the cascode row leaves the dummies' slots empty
+# slot order of both rows
 MAINS = ["XMD1", "XMA1", "XMT1", "XMB1", "XMR", "XMB2", "XMT2", "XMA2", "XMD2"]
-CASCS = [None, "XCA1", "XCT1", "XCB1", "XCR", "XCB2", "XCT2", "XCA2", None]
+CASCS = ["XCD1", "XCA1", "XCT1", "XCB1", "XCR", "XCB2", "XCT2", "XCA2", "XCD2"]
 MAIN_NET = {"XMR": "NR", "XMA1": "NA1", "XMA2": "NA2", "XMB1": "NB1", "XMB2": "NB2",
             "XMT1": "NT1", "XMT2": "NT2"}
 CASC_OUT = {"XCA1": "ICHA", "XCA2": "ICHA", "XCB1": "ICHB", "XCB2": "ICHB",
@@ -158,6 +160,16 @@ def casc_unit(cell, fing, strips, x, net_out=None, out_y=None):
     return drains
 
 
+def casc_dummy(cell, fing, strips, x):
+    # dummy cascode at (x, YC): every strip up to the source bar, and the gate
+    # head above the row under the bar (the IREFC line runs below)
+    place(cell, x, YC)
+    for s in strips:
+        box("m1", x + s - 0.08, YC + HC - 0.1, x + s + 0.08, BAR[1])
+    box("m1", x + strips[0] - 0.08, BAR[0], x + strips[-1] + 0.08, BAR[1])
+    gate_head(x, fing, YC + HC, YC + HC + 0.6, below=False)
+
+
 # main row and cascode row
 xs = [-span0 + i * P for i in range(len(MAINS))]         # main origin of each slot
 trk_x = {}
@@ -167,16 +179,18 @@ for i, (mn, cn) in enumerate(zip(MAINS, CASCS)):
     gx0, gx1, cy = gate_head(x0, m_fing, HEAD_M[0], HEAD_M[1], below=False)
     s, d = x0 + m_str[0], x0 + m_str[1]
     v1_col(s, VDD_BAND[0] + 0.05, VDD_BAND[1] - 0.05)               # source to VDD
+    box("m1", d - 0.08, YC + HC, d + 0.08, YM + 0.1)               # drain down to its cascode
     if mn.startswith("XMD"):
-        # dummy: drain and gate to VDD as well
+        # dummy: drain and gate to VDD as well, and with them the dummy cascode
         v1_col(d, VDD_BAND[0] + 0.05, VDD_BAND[1] - 0.05)
         box("m1", s - 0.08, YM + HM - 0.1, s + 0.08, IREF_BUS[1])
         box("m1", d - 0.08, YM + HM - 0.1, d + 0.08, IREF_BUS[1])
         box("m1", s - 0.08, IREF_BUS[0], d + 0.08, IREF_BUS[1])
     else:
-        box("m1", d - 0.08, YC + HC, d + 0.08, YM + 0.1)           # drain down to its cascode
         name(MAIN_NET[mn], "m1", d, (YC + HC + YM) / 2)
-    if cn:
+    if cn.startswith("XCD"):
+        casc_dummy(casc, c_fing, c_str, x0 + DX)
+    else:
         net = CASC_OUT[cn]
         drains = casc_unit(casc, c_fing, c_str, x0 + DX, net, trk_y(net))
         trk_x.setdefault(net, []).extend(drains)

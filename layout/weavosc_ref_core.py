@@ -14,13 +14,14 @@ UNIT_W, UNIT_L = 0.6, 5.0      # XM1 w=3u ng=5, XM2 w=12u ng=20, XMN4/XMO1/XMO2 
 M1_UNITS, M2_UNITS = 5, 20     # K = 4
 SINK_UNITS = 5                 # XMO1, XMO2, XMN4: copies of M1
 M5_W, M5_L = 0.6, 5.0          # XM5 w=0.6u l=5u
-MS2_W, MS2_L = 0.6, 5.0        # XMS2, XMS6 w=0.6u l=5u
-MS3_W, MS3_L = 0.5, 1.0        # XMS3, XMS4, XMS7, XMS8 w=0.5u l=1u
+MS2_W, MS2_L = 3.0, 5.0        # XMS2, XMS6 w=3u l=5u
+MS3_W, MS3_L = 0.5, 4.0        # XMS3, XMS4, XMS7, XMS8 w=0.5u l=4u
 CAS_W, CAS_L = 18.0, 5.0       # XM1C, XM2C, XMN4C w=18u l=5u
 MO1C_W, MO1C_L = 12.0, 5.0     # XMO1C w=12u l=5u
 PU_W, PU_L, PU_UNITS = 2.0, 2.0, 4   # XMP1..3 w=8u l=2u ng=4 as units
 PC_W, PC_L, PC_NG = 16.0, 1.0, 4     # XMP1C..3C w=16u l=1u ng=4
 MP4_W, MP4_L = 0.8, 2.0        # XMP4 w=0.8u l=2u
+CGP_W, CGP_L, CGP_NG = 10.0, 5.0, 2   # XCGP w=10u l=5u as two 5u fingers: the PMOS row grows 1 um, not 6
 MSP_W, MSP_L = 0.15, 80.0      # XMS1, XMS5 w=0.15u l=80u
 RB_W, RB_L = 0.5, 77.0         # XRB rppd w=0.5u l=77u, drawn as equal strips in series
 
@@ -60,7 +61,7 @@ def contacts(x1, y1, x2, y2):
     horiz = (x2 - x1) >= (y2 - y1)
     a1, a2, c = (x1, x2, (y1 + y2) / 2) if horiz else (y1, y2, (x1 + x2) / 2)
     n = max(1, int((a2 - a1 + 0.18) / 0.36))
-    start = round(((a1 + a2) - (n * 0.36 - 0.18)) / 2 / 0.005) * 0.005
+    start = round(((a1 + a2) - (n * 0.36 - 0.20)) / 2 / 0.005) * 0.005
     for i in range(n):
         p = start + i * 0.36
         if horiz:
@@ -326,7 +327,7 @@ su.add("nmos", M5_W, M5_L, 1, UX0, ["VSS", "VNC"], "VNC")
 su.add("nmos", MS2_W, MS2_L, 1, UX0 + 6.2, ["VSS", "X"], "BRK_L")
 su.add("nmos", MS2_W, MS2_L, 1, UX0 + 12.4, ["VSS", "XN"], "VNC")
 for i, (d, g) in enumerate([("VGP", "X"), ("VPC", "X"), ("VGP", "XN"), ("VPC", "XN")]):
-    su.add("nmos", MS3_W, MS3_L, 1, UX0 + 18.6 + 2.4 * i, ["BRK_L", d], g)
+    su.add("nmos", MS3_W, MS3_L, 1, UX0 + 18.6 + (MS3_L + 1.4) * i, ["BRK_L", d], g)
 su.draw()
 track("VSS", su.ty("VSS"), X_RIGHT - 0.25)
 via1(X_RIGHT - 0.25, su.ty("VSS"))
@@ -357,6 +358,9 @@ for k, d in ((1, "BRK_D"), (2, "VGP"), (3, "VNC")):
     p3.add("pmos", PC_W, PC_L, PC_NG, xc, [f"P{k}", d] * (PC_NG // 2) + [f"P{k}"], "VPC", f"MP{k}C")
     xc += pc_span + 1.2
 p3.add("pmos", MP4_W, MP4_L, 1, xc, ["VDD", "VPC"], "VPC", "MP4")
+xc += pcell("pmos", MP4_W, MP4_L, 1)[3].width() + 1.2
+# CGP: drain, source and bulk on VDD, gate on the VGP track
+p3.add("pmos", CGP_W, CGP_L, CGP_NG, xc, ["VDD"] * (CGP_NG + 1), "VGP", "CGP")
 p3.draw()
 
 # trunks between the bands: gate nets in the gap between the cascodes and the start-up row

@@ -6,7 +6,4 @@ XCB CB VSS cap_cmim w=26.2u l=26.2u
 * resets: minimum L (lv NMOS leak more at longer L); W held down by the leakage limit (DR-12)
 XMRA CA RSTA VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 XMRB CB RSTB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-* wire load of each cap node, an estimate until the block is drawn
-XPA CA VSS cparasitic c=8f
-XPB CB VSS cparasitic c=8f
 .ends weavosc_timing

@@ -17,7 +17,7 @@ def _sizes(text):
 
 
 def _replicas():
-    for deck in ("mirror.sp", "refout.sp"):
+    for deck in ("mirror.sp", "refout.sp", "compdelay.sp"):
         for line in (ROOT / "benches" / deck).read_text().splitlines():
             m = _REPLICA.match(line)
             if m:

@@ -79,6 +79,25 @@ def test_the_bound_is_half_the_largest_step_plus_one_count():
     assert trim.bound_pct(trim.Setup(4096, 1e6)) == pytest.approx(0.5 + RESOLUTION_PCT)
 
 
+# DR-24: the bound compared in whole counts, an exact tie accepted on either
+# side (in floating point the 1000-cycle ties read 0.5125000000000046% against
+# 0.5125% and were refused); one count beyond it is refused
+
+@pytest.mark.parametrize("window", [1000, 3000])
+@pytest.mark.parametrize("side,code", [("low", 63), ("high", 64)])
+def test_an_exact_tie_at_the_bound_is_accepted(window, side, code):
+    d = _decide(f"tie_{window}_{side}")
+    setup = trim.Setup(window, 1e6)
+    assert d.code == code
+    assert abs(d.freq_hz * window / 1e6 - 8 * window) == trim.bound_count(setup)
+
+
+@pytest.mark.parametrize("window", [1000, 3000])
+def test_one_count_beyond_the_bound_is_refused(window):
+    with pytest.raises(trim.Refusal, match="verified error -0.5"):
+        _decide(f"tie_{window}_beyond")
+
+
 # (b) unequal readings in both orders
 
 @pytest.mark.parametrize("name", ["unequal_first_larger", "unequal_first_smaller"])

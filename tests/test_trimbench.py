@@ -4,6 +4,8 @@ import io
 
 import pytest
 
+from weavosc import count, trimbench
+from weavosc.spice import SimulationError
 from weavosc.trim import Refusal
 from weavosc.trimbench import Bench, _deck, counter_reading, trim
 
@@ -43,9 +45,11 @@ class _LineBench:
 
     def __init__(self, t0, slope):
         self.t0, self.slope, self.codes, self.log = t0, slope, [], io.StringIO()
+        self.f_min = {}
 
-    def run(self, code, trim_point, temp_c, vdd_v):
+    def run(self, code, trim_point, temp_c, vdd_v, f_min_hz=None):
         self.codes.append(code)
+        self.f_min[code] = f_min_hz
         return 1e9 / (2 * (self.t0 + self.slope * code)), temp_c, vdd_v
 
 
@@ -63,6 +67,33 @@ def test_trim_counts_the_line_codes_and_three_verify_codes_once(tmp_path):
     assert decision.code == 76 and f_code == pytest.approx(1e9 / (2 * (80.0 - 0.23 * 76)))
     lines = (tmp_path / "trim_counts.csv").read_text().splitlines()
     assert lines[1] == "code,count,window,ref_hz,overflow" and len(lines) == 7
+
+
+def test_each_count_after_the_first_ends_after_nine_periods_of_its_known_bound(tmp_path):
+    bench = _LineBench(80.0, -0.23)
+    trim(bench, tmp_path / "trim_counts.csv")
+    f = {c: 1e9 / (2 * (80.0 - 0.23 * c)) for c in (40, 104, 75, 76, 77)}
+    assert bench.f_min[40] is None
+    assert bench.f_min[104] == pytest.approx(f[40])
+    for c in (75, 76, 77):
+        assert bench.f_min[c] == pytest.approx(count.F_MARGIN * f[c])
+
+
+def test_a_count_that_ends_too_early_runs_again_to_the_full_length(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run_deck(text, workdir, name):
+        decks.append(text)
+        if len(decks) == 1:
+            raise SimulationError("measure t_r9 failed")
+        return {"freq_mhz": 7.9, "temp_c": 27.0, "vdd_v": 1.2, "code": 76.0}
+
+    monkeypatch.setattr(trimbench, "run_deck", fake_run_deck)
+    bench = Bench(tmp_path, "h", "n", io.StringIO())
+    assert bench.run(76, True, 27.0, 1.2, f_min_hz=8e6)[0] == pytest.approx(7.9e6)
+    stops = [[l for l in d.splitlines() if l.startswith(".param tstop=")] for d in decks]
+    assert stops == [[".param tstop=1.588e-06"], [f".param tstop={count.TSTOP_S:.4g}"]]
+    assert "run again to the full length" in bench.log.getvalue()
 
 
 def test_trim_reuses_a_line_code_count(tmp_path):

@@ -33,13 +33,3 @@ def test_refuses_a_line_of_the_wrong_sense():
         trimline.solve(40, 8.0e6, 40, 8.1e6)
     with pytest.raises(trimline.TrimError):
         trimline.half_period(0.0)
-
-
-def test_step_and_neighbour():
-    # t0 = 64.8 ns, slope = -0.03 ns: one step at code 77 is 0.03/62.49 = 0.048 %
-    assert trimline.step_pct(40, 7861635.2201, 104, 8106355.3826, 77) == pytest.approx(
-        100 * 0.03 / (64.8 - 0.03 * 77), rel=1e-4)
-    assert trimline.neighbour(77, 7.99e6) == 78
-    assert trimline.neighbour(77, 8.01e6) == 76
-    assert trimline.neighbour(127, 7.9e6) is None
-    assert trimline.neighbour(0, 8.1e6) is None

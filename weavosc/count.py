@@ -18,10 +18,17 @@ TLATE_S = 3.0e-6
 TSTOP_LATE_S = TLATE_S + 17.5 / 5.0e6  # code 0 at slow: 5.25 MHz
 
 
-def params(code, late=False):
-    """The .param values of one count at `code` (the late count too if `late`)."""
+# a count whose clock is known to be at least f_min ends after nine periods of
+# f_min; the trim bench knows that bound from counts it has made
+F_MARGIN = 0.9
+
+
+def params(code, late=False, f_min_hz=None):
+    """The .param values of one count at `code` (the late count too if `late`);
+    with `f_min_hz` the run ends after 9.5 periods of that frequency."""
+    tstop = TSTOP_S if f_min_hz is None else TSETTLE_S + 9.5 / max(f_min_hz, F_LOWEST_HZ)
     p = {"code": str(int(code)), "tsettle": f"{TSETTLE_S:.4g}",
-         "tstop": f"{TSTOP_S:.4g}", "tlate": "0"}
+         "tstop": f"{tstop:.4g}", "tlate": "0"}
     if late:
         p.update(tstop=f"{TSTOP_LATE_S:.4g}", tlate=f"{TLATE_S:.4g}")
     return p

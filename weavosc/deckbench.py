@@ -1,19 +1,23 @@
 """Run a whole-oscillator deck of benches/ as a signoff command bench.
 
-    python3 -m weavosc.deckbench BENCH
+    python3 -m weavosc.deckbench BENCH [NAME=VALUE ...]
 
 The deck is benches/BENCH.sp, run exactly as signoff would run it (its
 $SIGNOFF_HEADER with models, corner, temperature, supply and seed, then the
 cells of $SIGNOFF_NETLIST, then the deck, then each row parameter signoff
-sets, such as code or tramp, as a last .param), except that a run stopped by
+sets, such as code or tramp, as a last .param, after the command's own
+NAME=VALUE .params), except that a run stopped by
 ngspice's 'timestep too small' is repeated with a scaled largest step (see
-weavosc.spice.run_deck). Prints every figure the deck prints.
+weavosc.spice.run_deck). Prints every figure the deck prints, and for the
+startup bench the start's figures from its waveforms (weavosc.startup).
 """
 
 import os
 import pathlib
 import sys
 
+from . import startup
+from .figures import FigureError, require
 from .spice import SimulationError, deck_body, run_deck
 
 # signoff's own settings; any other SIGNOFF_<NAME> is a row parameter
@@ -46,21 +50,30 @@ def signoff_setting():
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m weavosc.deckbench BENCH", file=sys.stderr)
+    if len(argv) < 2 or not all("=" in a for a in argv[2:]):
+        print("usage: python3 -m weavosc.deckbench BENCH [NAME=VALUE ...]", file=sys.stderr)
         return 2
     bench = argv[1]
+    params = dict(a.split("=", 1) for a in argv[2:])
+    params.update(row_params(os.environ))
     try:
         workdir, header, netlist = signoff_setting()
     except KeyError as exc:
         print(f"{bench} bench: missing signoff setting {exc}", file=sys.stderr)
         return 2
     try:
-        figs = run_deck(deck_text(bench, header, netlist, row_params(os.environ)),
+        figs = run_deck(deck_text(bench, header, netlist, params),
                         workdir, bench)
     except (SimulationError, OSError) as exc:
         print(f"{bench} bench failed: {exc}", file=sys.stderr)
         return 1
+    if bench == "startup":
+        try:
+            tramp_s, = require(figs, ["tramp_s"])
+            figs.update(startup.figures(workdir / "startup_wave.txt", tramp_s))
+        except (FigureError, ValueError, OSError) as exc:
+            print(f"{bench} bench failed: {exc}", file=sys.stderr)
+            return 1
     for name, value in figs.items():
         if isinstance(value, float):
             print(f"{name} = {value:.10g}")

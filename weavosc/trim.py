@@ -28,7 +28,8 @@ second review's case 1):
 3. count that code and both its neighbours in 0..127 (a code already counted
    is not counted again);
 4. keep the one nearest 8 MHz; accept it only if its error is within half the
-   largest permitted step (0.5%) plus the counter's resolution.
+   largest permitted step (0.5%) plus the counter's resolution, compared in
+   whole counts so that an exact tie is decided exactly, and accepted (DR-24).
 
 The command is stateless over the file. Given the line codes only, it prints
 the codes to count next (`next = 76 77 78`, exit 3). Given those too, it
@@ -45,6 +46,7 @@ Exit 2 is a wrong command line.
 """
 
 import collections
+import fractions
 import math
 import re
 import sys
@@ -154,7 +156,7 @@ def counts_by_code(readings, setup):
             raise Refusal(f"readings of code {code} differ by {max(counts) - min(counts)} "
                           f"counts ({', '.join(map(str, counts))}), more than the "
                           "counter's resolution of one count")
-    return {code: sum(c) / len(c) for code, c in by_code.items()}
+    return {code: fractions.Fraction(sum(c), len(c)) for code, c in by_code.items()}
 
 
 def plan(counts, setup):
@@ -177,6 +179,16 @@ def bound_pct(setup):
     return 0.5 * MAX_STEP_PCT + 100.0 * resolution_hz(setup) / F_TARGET_HZ
 
 
+def target_count(setup):
+    """8 MHz in counts of this counter setting, exactly."""
+    return fractions.Fraction(F_TARGET_HZ) * setup.window / fractions.Fraction(setup.ref_hz)
+
+
+def bound_count(setup):
+    """bound_pct in counts, exactly: half the largest step of the target count, plus one."""
+    return fractions.Fraction(MAX_STEP_PCT) / 200 * target_count(setup) + 1
+
+
 def decide(counts, setup):
     """A Plan while verify counts are wanted, else the Decision; Refusal otherwise."""
     p = plan(counts, setup)
@@ -191,10 +203,11 @@ def decide(counts, setup):
     if todo:
         raise Refusal(f"missing verify count at code {', '.join(map(str, todo))} "
                       f"(verify {' '.join(map(str, p.codes))})")
+    off = {c: counts[c] - target_count(setup) for c in p.codes}
     err = {c: trimline.error_pct(frequency_hz(counts[c], setup)) for c in p.codes}
-    best = min(p.codes, key=lambda c: (abs(err[c]), c))
+    best = min(p.codes, key=lambda c: (abs(off[c]), c))
     bound = bound_pct(setup)
-    if abs(err[best]) > bound:
+    if abs(off[best]) > bound_count(setup):
         where = ("" if CODE_MIN <= p.solved <= CODE_MAX else
                  f", outside {CODE_MIN}..{CODE_MAX}: 8 MHz is out of this die's reach")
         raise Refusal(f"verified error {err[best]:+.4f}% at code {best} (best of "

@@ -11,7 +11,10 @@ row's supply and temperature. A refusal fails the bench.
 
 Every run is one count of benches/count.sp (weavosc.count: the macro started
 as it oscillates, eight periods counted after the settling that the settle
-bench measures). Every run includes the same $SIGNOFF_HEADER (models, corner,
+bench measures). A count ends after 9.5 periods of a frequency it is known to
+exceed: the lowest a count may meet for the first line code, then 0.9 of what
+the counts made so far predict (the trim line, or the chosen code's count for
+the measurement); a count that ends too early is run again to the full length. Every run includes the same $SIGNOFF_HEADER (models, corner,
 seed) and $SIGNOFF_NETLIST (cells); trim runs append only `.param vdd=1.2`
 and `.temp 27`, every run only the count's own .params, so all draw the same
 mismatch.
@@ -32,7 +35,7 @@ import sys
 from . import count, trimline
 from . import trim as procedure
 from .deckbench import deck_text
-from .figures import require
+from .figures import FigureError, require
 from .spice import SimulationError, run_deck
 
 TRIM_TEMP_C = 27.0
@@ -46,8 +49,8 @@ COUNT_REF_HZ = 1.0e6
 COUNTS_FILE = "trim_counts.csv"
 
 
-def _deck(header, netlist, code, trim_point):
-    params = count.params(code)
+def _deck(header, netlist, code, trim_point, f_min_hz=None):
+    params = count.params(code, f_min_hz=f_min_hz)
     temp = None
     if trim_point:
         params["vdd"] = f"{TRIM_VDD_V:g}"
@@ -60,12 +63,18 @@ class Bench:
         self.workdir, self.header, self.netlist, self.log = workdir, header, netlist, log
         self.readback = []  # (what, temp asked, temp read, vdd asked, vdd read)
 
-    def run(self, code, trim_point, temp_c, vdd_v):
+    def run(self, code, trim_point, temp_c, vdd_v, f_min_hz=None):
         name = f"{'trim' if trim_point else 'meas'}_c{code}"
-        figs = run_deck(_deck(self.header, self.netlist, code, trim_point),
-                        self.workdir, name)
-        freq, temp, vdd, code_read = require(
-            figs, ["freq_mhz", "temp_c", "vdd_v", "code"])
+        try:
+            figs = run_deck(_deck(self.header, self.netlist, code, trim_point, f_min_hz),
+                            self.workdir, name)
+            freq, temp, vdd, code_read = require(
+                figs, ["freq_mhz", "temp_c", "vdd_v", "code"])
+        except (SimulationError, FigureError) as exc:
+            if f_min_hz is None:
+                raise SimulationError(str(exc)) from None
+            self.log.write(f"{name}: ended before its ninth rise ({exc}); run again to the full length\n")
+            return self.run(code, trim_point, temp_c, vdd_v)
         self.readback.append((name, temp_c, temp, vdd_v, vdd))
         self.log.write(f"{name}: freq {freq:.6f} MHz, read {temp:.4f} C, "
                        f"{vdd:.5f} V, code {code_read:g}\n")
@@ -96,19 +105,23 @@ def trim(bench, counts_path):
         out.write("# trim bench: counts of the simulated clock at 27 C, 1.2 V, "
                   f"floor(f * {COUNT_WINDOW} / {COUNT_REF_HZ:g} Hz)\n{procedure.HEADER}\n")
 
-    def count_at(codes):
+    def count_at(codes, f_min):
         for code in codes:
-            f[code] = bench.run(code, True, *at)[0]
+            f[code] = bench.run(code, True, *at, f_min_hz=f_min(code))[0]
             with open(counts_path, "a") as out:
                 out.write(counter_reading(code, f[code]) + "\n")
 
-    count_at(procedure.LINE_CODES)
+    # the first line code at full length; a higher code runs faster
+    c1, c2 = procedure.LINE_CODES
+    count_at([c1], lambda c: None)
+    count_at([c2], lambda c: f[c1])
     step = procedure.decide_file(counts_path)
     if isinstance(step, procedure.Plan):
         line_codes = ", ".join(map(str, procedure.LINE_CODES))
         bench.log.write(f"line through codes {line_codes}: 8 MHz at code {step.solved:.3f}; "
                         f"next = {' '.join(map(str, step.codes))}\n")
-        count_at(step.codes)
+        t0, slope = trimline.line(c1, f[c1], c2, f[c2])
+        count_at(step.codes, lambda c: count.F_MARGIN * 0.5 / (t0 + slope * c))
         step = procedure.decide_file(counts_path)
     if not isinstance(step, procedure.Decision):
         raise procedure.Refusal(f"still asks for codes {step.codes} after the verify counts")
@@ -132,7 +145,8 @@ def main():
             bench = Bench(workdir, header, netlist, log)
             decision, f_trim, runs = trim(bench, workdir / COUNTS_FILE)
             code = decision.code
-            f_meas, t_read, v_read = bench.run(code, False, temp_c, vdd_v)
+            f_meas, t_read, v_read = bench.run(code, False, temp_c, vdd_v,
+                                               f_min_hz=count.F_MARGIN * f_trim)
         except procedure.Refusal as exc:
             log.write(f"refused by the trim procedure: {exc}\n")
             print(f"trim bench: refused by the trim procedure: {exc}", file=sys.stderr)

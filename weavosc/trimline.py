@@ -44,18 +44,6 @@ def nearest_code(code):
     return int(min(CODE_MAX, max(CODE_MIN, round(code))))
 
 
-def step_pct(c1, f1, c2, f2, code):
-    """The frequency step of one code near `code`, in percent, from the line."""
-    t0, slope = line(c1, f1, c2, f2)
-    return 100.0 * abs(slope) / (t0 + slope * code)
-
-
 def error_pct(freq_hz, f_target=F_TARGET_HZ):
     """Frequency error from the target, in percent."""
     return 100.0 * (freq_hz / f_target - 1.0)
-
-
-def neighbour(code, freq_hz, f_target=F_TARGET_HZ):
-    """The adjacent code on the target's side, or None at the end of the range."""
-    nxt = code + 1 if freq_hz < f_target else code - 1
-    return nxt if CODE_MIN <= nxt <= CODE_MAX else None
