@@ -31,7 +31,7 @@ VCB cb 0 0
 CCLK clk 0 50f
 * the ramp's slope as a node, for the headroom rule
 bslope ssense 0 v = {slope}
-.save v(ina) v(inn) v(sa) v(sb) v(rsta) v(rstb) v(clk) v(vdd) i(vdda) v(xca.tail)
+.save v(ina) v(inn) v(sa) v(sb) v(rsta) v(rstb) v(clk) v(vdd) i(vdda) v(xca.tail) v(ssense)
 .control
 tran 0.1n 1.7u 0 0.2n
 let vh = v(vdd)[0]/2

@@ -1,5 +1,5 @@
 weavosc mirror_alone: the mirror bank alone, output ratio with every output at 0.45 V
-* ideal 2 uA sinks for the reference; magnitudes, since mismatch gives either sign
+* ideal 2 uA sinks for the reference; ratio_dev_pct signed, for its spread over the mismatch samples
 
 vdd   vdd 0 {vdd}
 iref  iref  0 2u
@@ -14,7 +14,8 @@ op
 let ich_ua = 1e6*(i(vcha) + i(vchb))/2
 let ith_ua = 1e6*i(vth)
 let ratio_err_pct = 100*abs(ith_ua/ich_ua - 1)
+let ratio_dev_pct = 100*(ith_ua/ich_ua - 1)
 let ichab_err_pct = 100*abs(i(vcha)/i(vchb) - 1)
-print ich_ua ith_ua ratio_err_pct ichab_err_pct
+print ich_ua ith_ua ratio_err_pct ratio_dev_pct ichab_err_pct
 .endc
 .end

@@ -2,12 +2,7 @@ weavosc startstate: weavosc_ref start-up from a zero-current state, a 1 ms suppl
 * three independent copies, no shared node but ground; under --samples each is its own mismatch draw
 * max step 0.1 us: 1 us stopped on 'timestep too small' at slow (design notes, release 0.1)
 
-* a stand-in for the mirror bank's input: unit diode under a cascode on IREF, a one-fifth diode on IREFC
-.subckt mirror_load VDD IREF IREFC
-XPL  PL   IREF  VDD VDD sg13_lv_pmos w=3u l=2u
-XPLC IREF IREFC PL  VDD sg13_lv_pmos w=3u l=1u
-XPB  IREFC IREFC VDD VDD sg13_lv_pmos w=0.6u l=2u
-.ends mirror_load
+* each copy loads the reference with the mirror bank itself, its outputs held at 0.45 V
 
 * (a) held supply, zero-current start
 .include spice/weavosc_ref.spice
@@ -18,7 +13,8 @@ rfx xa.xcore.x fx 1e15
 rfxn xa.xcore.xn fx 1e15
 vfx fx 0 -0.4
 VMA ial ia 0
-XLA vdda ial irefca mirror_load
+XLA vdda 0 ial irefca oa oa oa weavosc_mirror
+VOA oa 0 0.45
 .ic v(xa.vgn)=0 v(xa.xcore.vnc)=0 v(xa.xcore.x)=0 v(xa.xcore.xn)=0 v(xa.xcore.d1)=0 v(xa.xcore.d2)=0
 + v(xa.xcore.s2)=0 v(xa.xcore.n4)=0 v(xa.xcore.vgp)={vdd} v(xa.xcore.vpc)={vdd}
 
@@ -26,13 +22,15 @@ XLA vdda ial irefca mirror_load
 VDDB vddb 0 PWL(0 0 1m {vdd} 1.05m {vdd})
 XB vddb 0 ib irefcb weavosc_ref
 VMB ibl ib 0
-XLB vddb ibl irefcb mirror_load
+XLB vddb 0 ibl irefcb ob ob ob weavosc_mirror
+VOB ob 0 0.45
 
 * (c) supply dip to 0.4 V for 2 us
 VDDC vddc 0 PWL(0 {vdd} 20u {vdd} 20.1u 0.4 22.1u 0.4 22.2u {vdd} 1.05m {vdd})
 XC vddc 0 ic irefcc weavosc_ref
 VMC icl ic 0
-XLC vddc icl irefcc mirror_load
+XLC vddc 0 icl irefcc oc oc oc weavosc_mirror
+VOC oc 0 0.45
 
 .control
 op
