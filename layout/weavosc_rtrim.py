@@ -7,9 +7,9 @@ CELL = "weavosc_rtrim"
 
 # device sizes, each with the line of spice/weavosc_rtrim.spice it matches
 RES_W = 1.0                                      # every rppd: w=1u
-L_RS = [0.545, 1.362, 2.997, 6.267]              # XRS0..XRS3 rppd l=0.545u 1.362u 2.997u 6.267u
-L_UNIT = 12.807                                  # XRS4A XRS5A XRS5B XRS6A..D rppd l=12.807u
-L_FIX = 25.029                                   # XRF1..XRF6 rppd l=25.029u
+L_RS = [0.545, 1.36, 2.995, 6.265]               # XRS0..XRS3 rppd l=0.545u 1.36u 2.995u 6.265u
+L_UNIT = 12.805                                  # XRS4A XRS5A XRS5B XRS6A..D rppd l=12.805u
+L_FIX = 25.03                                    # XRF1..XRF6 rppd l=25.03u
 SW = [(40, 8), (40, 8), (40, 8), (40, 8),        # XN0..XN3 sg13_lv_nmos w=40u l=0.13u ng=8
       (30, 6),                                   # XN4 w=30u ng=6
       (20, 4), (20, 4)]                          # XN5, XN6 w=20u ng=4
@@ -27,7 +27,14 @@ TXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 PITCH = 2.0            # resistor strips: 1 um poly, 1 um between
 Y_SW = 6.0             # bottom of the switch active
 SW_GAP = 2.0           # active to active in the switch row
-TRACK_P = 0.8          # metal3 channel above the switches, one track per node S0..S6
+# bypass wiring (DR-22): every path from a switch to its segment's ends under 21 ohm
+W_BAR = 0.6            # source bars (metal1) and drain bars (metal2) along the switches
+W_G = 1.0              # metal2 riser from a switch gap to its track
+W_T = 1.0              # metal2 channel above the switches, one track per node S0..S6
+TRACK_P = 1.5
+W_V = 0.6              # metal2 drop from a track to a resistor tap, 1 um strip gaps
+W_VL = 0.9             # the same inside the strip array, where no other drop runs beside it
+PAD_H = 1.15           # via1 pads at the taps: three rows
 RX1, RY1 = 0.1, 2.6    # p+ tie ring: outer lower left corner (its pSD reaches the cell's edge)
 RING_W = 0.8
 X_SW0 = RX1 + RING_W + 1.7
@@ -65,6 +72,19 @@ def via(n, x, y):
     box("v%d" % n, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     for m in (lower, upper):
         box(m, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def vias(n, x1, y1, x2, y2):
+    # via n array filling a box, metal n and n+1 over it; 0.19 cuts at 0.41, 0.05 inside
+    x1, y1, x2, y2 = grid(x1), grid(y1), grid(x2), grid(y2)
+    for m in ("m%d" % n, "m%d" % (n + 1)):
+        box(m, x1, y1, x2, y2)
+    nx, ny = int((x2 - x1 - 0.29) / 0.41 + 1e-6) + 1, int((y2 - y1 - 0.29) / 0.41 + 1e-6) + 1
+    assert min(nx, ny) <= 3, "V1.b1: more than 3 x 3 cuts need 0.29 between"
+    xc, yc = grid((x1 + x2) / 2 - (nx - 1) * 0.205), grid((y1 + y2) / 2 - (ny - 1) * 0.205)
+    for i in range(nx):
+        for j in range(ny):
+            box("v%d" % n, xc + 0.41 * i - 0.095, yc + 0.41 * j - 0.095, xc + 0.41 * i + 0.095, yc + 0.41 * j + 0.095)
 
 
 def stack(x, y, lo, hi):
@@ -129,28 +149,27 @@ for k, (w, ng) in enumerate(SW):
     for x in xsd[0::2]:
         box("m1", x - 0.08, yt - 0.1, x + 0.08, ysb)
     xl = RX1 + RING_W / 2 if k == 0 else g_node[k - 1]
-    wire("m1", xl, ysb, xsd[-1], ysb)
+    box("m1", xl, ysb - W_BAR / 2, xsd[-1] + 0.08, ysb + W_BAR / 2)
     if k > 0:
-        via(1, xl, ysb)
-        y_node[k - 1] = min(y_node[k - 1], ysb)
-    # drains: vias on every odd strip, metal2 strips up to a bar, which runs right to node k
-    ydb = ysb + 0.6
+        vias(1, xl - 0.555, ysb - 0.555, xl + 0.555, ysb + 0.555)
+        y_node[k - 1] = ysb - 0.555
+    # drains: a column of vias on every odd strip, metal2 strips up to a bar, which runs right to node k
+    ydb = ysb + 0.8
+    nv = int((hf - 0.8) / 0.45) + 1
     for x in xsd[1::2]:
-        for yv in [ya + 0.6 + i * (hf - 1.2) / 2 for i in range(3)]:
-            box("m1", x - 0.105, yv - 0.145, x + 0.105, yv + 0.145)
+        box("m1", x - 0.105, ya + 0.25, x + 0.105, yt - 0.25)
+        for i in range(nv):
+            yv = grid(ya + 0.4 + i * (hf - 0.8) / (nv - 1))
             box("v1", x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
-        box("m2", x - 0.125, ya + 0.4, x + 0.125, ydb + 0.15)
-    g_node[k], y_node[k] = x0 + wd + SW_GAP / 2, ydb
-    wire("m2", xsd[1], ydb, g_node[k], ydb)
+        box("m2", x - 0.2, ya + 0.25, x + 0.2, ydb)
+    g_node[k], y_node[k] = x0 + wd + SW_GAP / 2, ydb - W_BAR / 2
+    box("m2", xsd[1] - 0.2, ydb - W_BAR / 2, g_node[k] + W_G / 2, ydb + W_BAR / 2)
     x0 += wd + SW_GAP
-track0 = grid(max(y_node.values()) + 1.0)
-Y_RES = grid(track0 + 6 * TRACK_P + 1.8)      # bottom of every strip body
+track0 = grid(ydb + W_BAR / 2 + 0.5 + W_T / 2)
+Y_RES = grid(track0 + 6 * TRACK_P + W_T / 2 + 1.9)      # bottom of every strip body; taps' pads below
 
 # resistor strips: segments 0..3, then the matched array between two dummies
 # strip i sits at x = xs[i]; heads from the PCell: metal1 0.02..0.98 wide, 0.13..0.43 beyond the body.
-# The netlist's lengths are drawn to the 5 nm grid (at most 2.5 nm, 0.6 ohm, off).
-L_RS = [grid(l) for l in L_RS]
-L_UNIT, L_FIX = grid(L_UNIT), grid(L_FIX)
 
 
 def res(x, l):
@@ -187,21 +206,28 @@ for n in array:
     res(xa[n], la[n])
 res(x_dr, L_FIX)
 
-# series joins, bottom end 0, top end 1; tap[k] is where node Sk leaves for the switches
+# series joins, bottom end 0, top end 1; tap[k] lists where node Sk leaves for the switches:
+# (x of its metal2 drop, via pad x1, y1, x2, y2), pads over or under the heads
 s = list(zip(xs_seg, L_RS))
 tap = {}
-tap[0] = [join(*s[0], 1, *s[1], 1)]
-tap[1] = [join(*s[1], 0, *s[2], 0)]
-tap[2] = [join(*s[2], 1, *s[3], 1)]
-tap[3] = [head(*s[3], 0), head(xa["RS4A"], L_UNIT, 0)]           # XRS3 and XRS4A, through the channel
+g, y = join(*s[0], 1, *s[1], 1)
+tap[0] = [(g, g - 1.35, y - 0.15, g + 0.35, head(*s[1], 1)[1] + 0.15)]      # over XRS0's head, up to XRS1's
+g, y = join(*s[1], 0, *s[2], 0)
+tap[1] = [(g, g - 1.3, y + 0.15 - PAD_H, g + 1.3, y + 0.15)]                # under both heads
+g, y = join(*s[2], 1, *s[3], 1)
+tap[2] = [(g, g - 1.35, y - 0.15, g + 0.35, y - 0.15 + PAD_H)]              # over XRS2's head
+box("m1", g - 0.35, y, g + 0.35, head(*s[3], 1)[1])                         # and wide up to XRS3's
+(x, y), (x4, y4) = head(*s[3], 0), head(xa["RS4A"], L_UNIT, 0)             # XRS3 and XRS4A
+tap[3] = [(x, x - 0.35, y + 0.15 - PAD_H, x + 1.0, y + 0.15),
+          (x4, x4 - 1.0, y4 + 0.15 - PAD_H, x4 + 0.35, y4 + 0.15)]
 chain = [("RS4A", 1), ("RS5A", 0), ("RS5B", 1), ("RS6A", 0), ("RS6B", 1), ("RS6C", 0), ("RS6D", 1),
          ("RF1", 0), ("RF2", 1), ("RF3", 0), ("RF4", 1), ("RF5", 0)]
 for (a, e), b in zip(chain, array[1:]):
     e_b = e if la[a] == la[b] else 1                                # XRS6D's top to XRF1's top
-    p = join(xa[a], la[a], e, xa[b], la[b], e_b)
+    g, y = join(xa[a], la[a], e, xa[b], la[b], e_b)
     k = {"RS4A": 4, "RS5B": 5, "RS6D": 6}.get(a)
-    if k:
-        tap[k] = [p]
+    if k:                                                           # over both heads (XRF1's is higher)
+        tap[k] = [(g, g - (1.0 if k < 6 else 1.35), y - 0.15, g + (1.0 if k < 6 else 0.35), y - 0.15 + PAD_H)]
 
 # p+ substrate tie ring, VSS
 rx1, ry1 = RX1, RY1
@@ -217,13 +243,15 @@ top.shapes(li["m1"]).insert(m1ring)
 c = RING_W / 2
 contacts_row(rx1 + RING_W, rx2, ry1 + c)
 contacts_row(rx1 + RING_W, rx2, ry2 + c)
-contacts_col(rx1 + c, ry1, ry2 + RING_W)
-contacts_col(rx2 + c, ry1, ry2 + RING_W)
+contacts_col(rx1 + c, ry1 + 0.2, ry2 + RING_W - 0.2)
+contacts_col(rx2 + c, ry1 + 0.2, ry2 + RING_W - 0.2)
 label("m1", "VSS", rx1 + c, (ry1 + ry2) / 2, w=0.5, h=0.5)
 
-# XRS0's lower end and the dummies to VSS
+# XRS0's lower end and the dummies to VSS; XN0's source bar joins XRS0 through a strap beside the ring
 x, y = head(xs_seg[0], L_RS[0], 0)
 wire("m1", rx1 + c, y, x, y)
+ysb0 = Y_SW + SW[0][0] / SW[0][1] + 0.6                            # XN0's source bar
+box("m1", rx1 + RING_W - 0.1, ysb0 - W_BAR / 2, xs_seg[0] - 0.1, y + 0.15)
 g = x_dl - 0.5                                                     # gap left of the left dummy
 for e in (0, 1):
     x, y = head(x_dl, L_UNIT, e)
@@ -235,18 +263,18 @@ for e in (0, 1):
     x, y = head(x_dr, L_FIX, e)
     wire("m1", x, y, rx2 + c, y)
 
-# metal3 channel: node Sk from its switch gap to its resistor taps
+# metal2 channel: node Sk rises in its switch gap to track k, runs left and drops into its taps.
+# Tracks and switch gaps both rise left to right, so no two nodes cross.
 for k in range(7):
     yk = track0 + TRACK_P * k
-    wire("m2", g_node[k], y_node[k], g_node[k], yk)
-    via(2, g_node[k], yk)
-    xs = [g_node[k]]
-    for (tx, ty) in tap[k]:
-        via(1, tx, ty)
-        wire("m2", tx, ty, tx, yk)
-        via(2, tx, yk)
-        xs.append(tx)
-    wire("m3", min(xs), yk, max(xs), yk)
+    box("m2", g_node[k] - W_G / 2, y_node[k], g_node[k] + W_G / 2, yk + W_T / 2)
+    box("m2", min(t[0] for t in tap[k]) - W_V / 2, yk - W_T / 2, g_node[k] + W_G / 2, yk + W_T / 2)
+    for (tx, x1, y1, x2, y2) in tap[k]:
+        vias(1, x1, y1, x2, y2)
+        ym = (y1 + y2) / 2
+        box("m2", tx - W_V / 2, yk, tx + W_V / 2, min(ym, Y_RES + 0.5))
+        if ym > Y_RES + 0.5:
+            box("m2", tx - W_VL / 2, Y_RES + 0.5, tx + W_VL / 2, ym)
 
 # VDD: n-well strip with an n+ tie along the bottom, labelled strap
 box("nwell", rx1, 0.0, rx2 + RING_W, 1.9)
