@@ -15,21 +15,23 @@ $(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt $(1) \
   "weavosc at tt (1.2 V, 27 C), code 64: $(OSC_SIM)"
 endef
 
-.PHONY: sim test pytest layout extracted signoff pending plots crossings clean
+.PHONY: sim test pytest layout extracted lef wires signoff pending plots crossings clean
 
 # the macro at tt, code 64: frequency, duty cycle, supply current, and a plot
 # of CLK and both capacitor ramps in build/
 sim: extracted
 	$(call osc_plot,build/plots/osc_tt.png)
 
-# pytest, the drawn cells, every sign-off configuration, then what is not met
-test: pytest extracted signoff pending
+# pytest, the drawn cells, the top's LEF and wire loads, every sign-off
+# configuration, then what is not met
+test: pytest extracted lef wires signoff pending
 
 pytest:
 	$(PY) -m pytest -q tests
 
 # one klayout.db script per drawn cell; GDS under build/ only
-layout: $(CELLS:%=build/layout/%.gds)
+TOP_GDS := build/layout/weavosc.gds
+layout: $(CELLS:%=build/layout/%.gds) $(TOP_GDS)
 
 # one KLayout at a time on this machine: the kit's PCell library writes and
 # removes preprocessed copies of its modules while it loads (design notes)
@@ -37,6 +39,23 @@ KLAYOUT := flock /tmp/weavosc-klayout.lock klayout
 
 build/layout/%.gds: layout/%.py
 	$(KLAYOUT) -zz -r $< -rd out=$@
+
+# the top reads its leaves' GDS (sizes and port labels)
+$(TOP_GDS): layout/weavosc.py $(CELLS:%=build/layout/%.gds)
+	$(KLAYOUT) -zz -r $< -rd out=$@
+
+# the macro's LEF abstract, judged by signoff/weavosc_top.toml
+lef: build/lef/weavosc.lef
+build/lef/weavosc.lef: $(TOP_GDS) layout/weavosc_lef.py
+	$(PY) layout/weavosc_lef.py $< $@
+
+# the top's wire loads for the decks (DR-27), from the top's and the leaves'
+# extractions; signoff/weavosc_top.toml checks spice/weavosc_wires.spice against
+# this build (refresh: python3 -m weavosc.wireloads spice/weavosc_wires.spice)
+wires: extracted
+	$(SIGNOFF) extract signoff/weavosc_top.toml
+	mkdir -p build/wires
+	$(PY) -m weavosc.wireloads build/wires/weavosc_wires.spice
 
 # signoff's extraction of each drawn cell (it checks LVS first), then the same
 # netlist with parallel fingers merged for the whole-circuit benches
@@ -65,6 +84,7 @@ plots: extracted
 	$(call osc_plot,doc/plots/osc_tt.png)
 	for c in $(CELLS); do $(KLAYOUT) -zz -r layout/$$c.py -rd out=build/layout/$$c.gds \
 	  -rd png=doc/plots/layout_$$c.png || exit 1; done
+	$(KLAYOUT) -zz -r layout/weavosc.py -rd out=$(TOP_GDS) -rd png=doc/plots/layout_weavosc.png
 
 # the crossing corners, outside CI (doc/crossings.md)
 crossings: extracted

@@ -1,6 +1,6 @@
 weavosc codestep: the trim code changed while the clock runs (design review DR-15)
 * start as in count.sp at {code}; the pins step to {code1} at {tstep}
-.include spice/weavosc.spice
+.include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64 code1=0 tstep=0.5u
 

@@ -7,7 +7,7 @@ weavosc compdelay: comparator and latch delay at the real ramp, and the DR-2 hea
 VDD vdd 0 {vdd}
 * comparator A's own supply, for its current
 VDDA vdda 0 {vdd}
-.include spice/weavosc_ref.spice
+.include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .include benches/replica.spice
 XREF vdd 0 iref irefc weavosc_ref
@@ -29,6 +29,8 @@ XTIM 0 ca cb rsta rstb weavosc_timing
 VCA ca 0 0
 VCB cb 0 0
 CCLK clk 0 50f
+* the top's wiring on these nets (DR-27)
+xloads vdd 0 t0 t1 t2 t3 t4 t5 t6 clk iref irefc ina inb inn rsta rstb sa sb weavosc_loads
 * the ramp's slope as a node, for the headroom rule
 bslope ssense 0 v = {slope}
 .save v(ina) v(inn) v(sa) v(sb) v(rsta) v(rstb) v(clk) v(vdd) i(vdda) v(xca.tail) v(ssense)

@@ -2,7 +2,7 @@ weavosc count: the macro from its oscillating state, one 8-period count
 * start as in steady oscillation (DR-17): CA released at 0 V, CB held by its reset, latch resolved
 * tsettle is what the settle bench measures from this same start; tlate > 0 adds a late count
 * the osc bench runs this deck too (DR-20), with wave = 1 for the plot of make sim
-.include spice/weavosc.spice
+.include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64 tsettle=0.4u tstop=2.13u tlate=0 wave=0
 

@@ -1,7 +1,7 @@
 weavosc jitter_ramp: one ramp of the macro for the jitter estimate (slope, ramp time, comparator and reset delays)
 * start as the trim runs start (benches/count.sp): CA released at 0 V, CB held, latch resolved
 * one half period only, no oscillation: the figures feed weavosc.jitterbench
-.include spice/weavosc.spice
+.include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64
 

@@ -1,6 +1,6 @@
 weavosc lockup: the whole macro from both timing capacitors at VDD (DR-7)
 * both caps held at VDD for the operating point, then released
-.include spice/weavosc.spice
+.include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64
 

@@ -1,6 +1,6 @@
 weavosc lockup_mid: the whole macro from a mid-rail latch (DR-7)
 * both latch nodes held at VDD/2 for the operating point, then released
-.include spice/weavosc.spice
+.include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64
 

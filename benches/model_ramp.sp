@@ -2,7 +2,7 @@ weavosc model_ramp: ramps and decision delay for the real-number model
 * the macro with R_T replaced by its DC threshold {vth}: the real charging legs,
 * the loaded nodes and the comparators at the real slope
 * start as in steady oscillation (DR-17), measured after {tsettle}
-.include spice/weavosc_ref.spice
+.include spice/weavosc_wires.spice
 .param vth=0.2 tsettle=0.4u tstop=1.2u
 vdd vdd 0 {vdd}
 xref vdd 0 iref irefc weavosc_ref
@@ -15,6 +15,8 @@ xcmpa vdd 0 ca vth sa iref weavosc_comp
 xcmpb vdd 0 cb vth sb iref weavosc_comp
 xlat vdd 0 sa sb rsta rstb clk weavosc_latch
 cl clk 0 50f
+* the top's wiring on these nets (DR-27), as every whole-circuit deck has it
+xloads vdd 0 0 0 0 0 0 0 0 clk iref irefc ca cb vth rsta rstb sa sb weavosc_loads
 .ic v(ca)=0 v(cb)=0 v(xlat.q)=0 v(xlat.qb)={vdd}
 bset wsense 0 v = {tsettle}
 .tran 0.1n {tstop} 0 1n

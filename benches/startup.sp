@@ -1,6 +1,6 @@
 weavosc startup: the clock 5 us after a supply ramp, against its final frequency
 * VDD from 0 to {vdd} in {tramp} (the rows run 1 us and 10 us)
-.include spice/weavosc.spice
+.include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64 tramp=1u
 

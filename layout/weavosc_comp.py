@@ -11,7 +11,8 @@ import os
 import klayout.db as db
 
 # device sizes (spice/weavosc_comp.spice)
-PAIR_W, PAIR_L = 8.0, 0.5      # XM1, XM2 w=16u l=0.5u ng=4, each as two ng=2 units (drain inside)
+PAIR_F, PAIR_L = 4.0, 0.35     # XM1, XM2 w=24u l=0.35u ng=6: 4u fingers
+# XM2 (X) as three ng=2 units, drain inside; XM1 (Y) as two ng=3 units at the ends
 PDUM_W = 4.0                   # pair dummies: one 4u finger at each end, all on TAIL
 TAIL_W, TAIL_L = 3.0, 2.0      # XMT1, XMT2, XMP5, XMP6 w=3u l=2u
 LOAD_W, LOAD_L = 2.0, 1.0      # XM3, XM4 w=2u l=1u, and their dummies
@@ -194,16 +195,17 @@ class Row:
 
 GAP = 0.6                       # active to active in a row
 X0 = 2.7                        # first active of the pair and PMOS rows
-W = 19.0                        # cell width
+W = 21.5                        # cell width
 TIE_L, TIE_R = 0.3, W - 0.8     # left edges of the edge tie columns (0.5 wide)
 TW = 0.5
 
 # NMOS row: dummy, XM3, XM4, dummy, XM5, XNI; the mirror pair's sources meet in the middle
 Y_RAIL = (0.3, 0.9)
 nrow = Row(3.5, ["Y", "X", "OB", "OUT"], ["Y", "X", "OB"], LOAD_W, rail=("VSS", Y_RAIL[1] - 0.11))
-pw = pcell("pmos", PAIR_W, PAIR_L, 2)[3].width()
+pw2 = pcell("pmos", 2 * PAIR_F, PAIR_L, 2)[3].width()
+pw3 = pcell("pmos", 3 * PAIR_F, PAIR_L, 3)[3].width()
 pdw = pcell("pmos", PDUM_W, PAIR_L, 1)[3].width()
-XC = X0 + pdw + GAP + pw + GAP + pw + GAP / 2             # centre of the pair, between the XM2 units
+XC = X0 + pdw + GAP + pw3 + GAP + pw2 + GAP + pw2 / 2     # centre of the pair, the middle XM2 unit's drain
 lw = pcell("nmos", LOAD_W, LOAD_L)[3].width()
 x_m3 = XC - GAP / 2 - lw
 x_m4 = XC + GAP / 2
@@ -217,15 +219,20 @@ nrow.add("nmos", M5_W, M5_L, 1, x_m5, ["VSS", "OB"], "X")                    # X
 x_ni = x_m5 + pcell("nmos", M5_W, M5_L)[3].width() + GAP
 nrow.add("nmos", NI_W, INV_L, 1, x_ni, ["VSS", "OUT"], "OB")                 # XNI
 
-# input pair in its own n-well: D A B B A D, A = XM1 (INP, drain Y), B = XM2 (INN, drain X);
-# each unit's drain is its inner strip, so X is two short stripes
-prow = Row(9.3, ["X", "Y", "TAIL"], ["INP", "INN"], PAIR_W / 2)
+# input pair in its own n-well: D A B B B A D, A = XM1 (INP, drain Y) ng=3, B = XM2 (INN,
+# drain X) ng=2; common centroid about the middle B. Each B's drain is its inner strip, so X
+# is three stripes in the middle; the A units turn TAIL towards the Bs
+prow = Row(9.3, ["X", "Y", "TAIL"], ["INP", "INN"], PAIR_F)
 x = X0
 prow.add("pmos", PDUM_W, PAIR_L, 1, x, ["TAIL"], None)
 x += pdw + GAP
-for gate, drain in (("INP", "Y"), ("INN", "X"), ("INN", "X"), ("INP", "Y")):
-    prow.add("pmos", PAIR_W, PAIR_L, 2, x, ["TAIL", drain, "TAIL"], gate)
-    x += pw + GAP
+prow.add("pmos", 3 * PAIR_F, PAIR_L, 3, x, ["Y", "TAIL", "Y", "TAIL"], "INP")
+x += pw3 + GAP
+for i in range(3):
+    prow.add("pmos", 2 * PAIR_F, PAIR_L, 2, x, ["TAIL", "X", "TAIL"], "INN")
+    x += pw2 + GAP
+prow.add("pmos", 3 * PAIR_F, PAIR_L, 3, x, ["TAIL", "Y", "TAIL", "Y"], "INP")
+x += pw3 + GAP
 prow.add("pmos", PDUM_W, PAIR_L, 1, x, ["TAIL"], None)
 prow.psd()
 PAIR_X1 = x + pdw
@@ -246,8 +253,8 @@ x += tw + GAP
 trow.add("pmos", PI_W, INV_L, 1, x, ["VDD", "OUT"], "OB")                   # XPI
 trow.psd()
 
-# trunks: X in the gap between the XM2 units, Y left of them, TAIL between the tail devices
-X_Y, X_OB, X_OUT = XC - 2.5, 14.0, 16.9
+# trunks: X on the middle XM2 drain, Y left of it, TAIL between the tail devices
+X_Y, X_OB, X_OUT = XC - 2.5, XC + 4.5, XC + 7.4
 trunk_at("X", XC, prow.ty("X"))
 trunk_at("X", XC, nrow.gy("X"))
 trunk_at("X", XC, nrow.ty("X"))

@@ -11,7 +11,7 @@ import klayout.db as db
 CELL = "weavosc_timing"
 
 # device sizes, each with the line of spice/weavosc_timing.spice it matches
-CAP_W = CAP_L = 26.2           # XCA, XCB cap_cmim w=26.2u l=26.2u
+CAP_W = CAP_L = 25.7           # XCA, XCB cap_cmim w=25.7u l=25.7u
 SW_W, SW_L = 1.6, 0.13         # XMRA, XMRB sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 # layers

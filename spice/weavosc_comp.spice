@@ -6,11 +6,12 @@
 * tail: 2 bank units, own instances, 4 uA
 XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=1
 XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=1
-* input pair: 8 um^2 each (DR-4), weak inversion for the V_SG headroom (DR-2)
+* input pair: area 8.4 um^2 each (DR-4); L 0.35u for a lower V_SG at ss, 1.08 V, 105 C
+* (DR-2 headroom); weak inversion
 * bulk on the common source (own n-well): no body effect on V_SG
-* 4 fingers: X on two inner drain stripes, since C_X sets the delay
-XM1 Y INP TAIL TAIL sg13_lv_pmos w=16u l=0.5u ng=4
-XM2 X INN TAIL TAIL sg13_lv_pmos w=16u l=0.5u ng=4
+* 6 fingers: X on three inner drain stripes, since C_X sets the delay
+XM1 Y INP TAIL TAIL sg13_lv_pmos w=24u l=0.35u ng=6
+XM2 X INN TAIL TAIL sg13_lv_pmos w=24u l=0.35u ng=6
 * mirror load 2u/1u: low enough V_GS that M1 stays saturated at the lowest V_TH
 * diode on the INP side
 XM3 Y Y VSS VSS sg13_lv_nmos w=2u l=1u ng=1
