@@ -12,7 +12,7 @@ def test_row_parameters_are_the_non_setting_signoff_variables():
 
 
 def test_row_parameters_come_after_the_deck():
-    text = deck_text("osc", "/h.spice", "/n.spice", {"code": "1"})
+    text = deck_text("count", "/h.spice", "/n.spice", {"code": "1"})
     lines = text.splitlines()
     assert lines[1] == ".include /h.spice" and lines[2] == ".include /n.spice"
     assert lines.index(".param code=1") > lines.index(".param code=64")
