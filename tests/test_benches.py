@@ -15,7 +15,8 @@ def test_row_parameters_come_after_the_deck():
     text = deck_text("count", "/h.spice", "/n.spice", {"code": "1"})
     lines = text.splitlines()
     assert lines[1] == ".include /h.spice" and lines[2] == ".include /n.spice"
-    assert lines.index(".param code=1") > lines.index(".param code=64")
+    default = next(i for i, l in enumerate(lines) if l.startswith(".param code=64 "))
+    assert lines.index(".param code=1") > default
     assert lines[-1] == ".end"
 
 
