@@ -22,7 +22,7 @@ PU_W, PU_L, PU_UNITS = 2.0, 2.0, 4   # XMP1..3 w=8u l=2u ng=4 as units
 PC_W, PC_L, PC_NG = 16.0, 1.0, 4     # XMP1C..3C w=16u l=1u ng=4
 MP4_W, MP4_L = 0.8, 2.0        # XMP4 w=0.8u l=2u
 CGP_W, CGP_L, CGP_NG = 10.0, 5.0, 2   # XCGP w=10u l=5u as two 5u fingers: the PMOS row grows 1 um, not 6
-MSP_W, MSP_L = 0.15, 80.0      # XMS1, XMS5 w=0.15u l=80u
+MSP_W, MSP_L = 0.15, 20.0      # XMS1, XMS5 w=0.15u l=20u
 RB_W, RB_L = 0.5, 77.0         # XRB rppd w=0.5u l=77u, drawn as equal strips in series
 
 # layers

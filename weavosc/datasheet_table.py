@@ -37,10 +37,15 @@ ROWS = [
     ("Untrimmed spread, sigma over mean", "tt, code 64, 20 samples",
      "untrimmed_sigma", "", None, None),
     ("Duty cycle", "each corner, code 64, 50 fF", "duty_cycle", "%", None, None),
+    ("Duty cycle, mismatch", "tt, code 64, 20 samples", "duty_cycle_mismatch", "%", None, None),
     ("Clock error 5 us after a supply ramp", "each corner, ramps of 1 and 10 us",
      "startup_settling", "%", None, None),
     ("Clock error from 2 us after a code change", "each corner, code 64 to 0 and to 127",
      "codestep_settling", "%", None, None),
+    ("Clock error from 2 us after a supply ramp, each period", "each corner, ramps of 1 and 10 us",
+     "startup_settle_2us", "%", None, None),
+    ("Threshold V_TH, peak through the start", "each corner, ramps of 1 and 10 us, code 64",
+     "startup_vth_peak", "mV", None, None),
     ("Reference current I_REF", "each corner", "refout_iref_window", "uA", None, None),
     ("Reference current change, output 0.35 V to VDD - 0.35 V", "slow",
      "iref_compliance", "%", None, None),
@@ -52,7 +57,7 @@ ROWS = [
     ("Period jitter, estimate from .noise", "each corner, near the trimmed code",
      "period_jitter", "ps", None, "N"),
     ("Model frequency against transistors", "each corner, codes 0, 64, 127",
-     "model_accuracy", "%", None, "M against E+S"),
+     "model_accuracy", "%", None, "M against"),
 ]
 
 
@@ -97,9 +102,11 @@ def table(run):
     lines = ["| parameter | conditions | min | typ | max | unit | from |",
              "|---|---|---|---|---|---|---|"]
     osc = {c: osc_figures(run, c) for c in CORNERS}
+    # the osc bench's figures carry the source of its own row
+    osc_src = SOURCE.get(vals["duty_cycle"][0][2], vals["duty_cycle"][0][2])
     lines.append("| Frequency at reset code 64, untrimmed | slow / tt / fast corner | "
                  f"{osc['slow']['freq_mhz']:.3f} | {osc['tt']['freq_mhz']:.3f} | "
-                 f"{osc['fast']['freq_mhz']:.3f} | MHz | E+S |")
+                 f"{osc['fast']['freq_mhz']:.3f} | MHz | {osc_src} |")
     for name, cond, row, unit, scale, src in ROWS:
         entries = vals.get(row)
         if not entries:
@@ -117,12 +124,16 @@ def table(run):
             # one place: typical at tt, else the figure at its one corner as the bound
             at_tt = entries[0][0].startswith("tt")
             lo, t, hi = None, vs[0] if at_tt else None, None if at_tt else vs[0]
-        source = src or SOURCE.get(entries[0][2], entries[0][2])
+        source = SOURCE.get(entries[0][2], entries[0][2])
+        if src == "M against":
+            source = f"M against {source}"
+        elif src:
+            source = src
         lines.append(f"| {name}{extra} | {cond} | {fmt(lo, unit)} | {fmt(t, unit)} | "
                      f"{fmt(hi, unit)} | {unit} | {source} |")
     lines.append("| Supply current, oscillating, 50 fF on CLK | slow / tt / fast corner | "
                  f"{osc['slow']['idd_ua']:.1f} | {osc['tt']['idd_ua']:.1f} | "
-                 f"{osc['fast']['idd_ua']:.1f} | uA | E+S |")
+                 f"{osc['fast']['idd_ua']:.1f} | uA | {osc_src} |")
     return lines
 
 

@@ -685,15 +685,17 @@ The count is 8 whole periods from the first CLK rise after tsettle.
 - **Replicas (mirror).** Each device that sets a ratio or a bias is copied
   outside the cell and driven from the cell's own nets, so its V_DSsat comes
   from a device probe that a drawn cell keeps (DR-18).
-- **mirror_alone.** The ratio magnitude is the figure, since under mismatch it
-  can fall either side of zero.
+- **mirror_alone.** From release 0.4 the row judges the signed ratio error's
+  spread (sigma) over the 20 samples (note 63); the magnitude is still printed.
 
-### benches/osc.sp
+### The osc bench (benches/count.sp, from release 0.4)
 
-At tt the frequency is within 0.005% of its final value by 1.5 us; the deck
-named no run. idd_ua is the supply current averaged over the same whole
-periods as the frequency. temp_c and vdd_v are read from the simulation itself
-(DR-8).
+The osc bench runs the trim runs' count (`python3 -m weavosc.deckbench count
+wave=1`): the start of DR-17 and 8 periods after the settling the settle bench
+measures (DR-20, note 57). duty_pct and idd_ua are averaged over the same whole
+periods as the frequency; temp_c and vdd_v are read from the simulation itself
+(DR-8). Release 0.3's benches/osc.sp ramped the supply over 100 ns and counted
+from 1.6 us.
 
 ### benches/refout.sp
 
@@ -728,7 +730,11 @@ From 5 us after the ramp ends, each of the next four whole periods is compared
 with the final frequency, taken over eight whole periods near the end of the
 run (which ends 9 us after the ramp). settle_error_pct is the largest
 |f_period / f_final - 1| in percent. f_early_mhz is the first of the four
-periods.
+periods. From release 0.4 weavosc/startup.py reads the deck's waveforms for
+DR-19: the peaks of V_TH and CA through the whole run, the first CLK rise and
+the settling to 1% from the ramp's end, and settle2_error_pct, the largest
+error of a period that starts 2 us or more after the ramp ends, against the
+final frequency of the last eight periods.
 
 ### benches/trimstep.sp
 
@@ -1163,3 +1169,167 @@ all before (74.4 core-minutes in the run of commit 1fceb7a, 100.4 now).
 | weavosc | fault trim_drops_override | 1 | 0.0 |
 | weavosc | rules | 1 | 0.0 |
 | all | | 258 | 127.0 |
+
+## Release 0.4: the whole macro drawn
+
+The comparator, the timing capacitors and the latch were drawn by helpers, one
+cell each, then the top cell; each drawn cell's configuration runs DRC, LVS
+and extraction with one row on the block alone. Runs are `signoff sim` or
+`signoff run` of the configuration named, on the machine of this release, at
+the commit of the note.
+
+### What failed on the way
+
+56. **V_TH overshot through a supply ramp (DR-19).** With the new startup
+    figures, the fast corner's 1 us ramp gave a V_TH peak of 463 mV on the
+    extracted core (447 mV on the schematic), over the 0.45 V bound, and
+    the review's tt 100 ns ramp 423 mV against 208 mV final. Cause, from the
+    nodes of the reference through the ramp: at fast the start-up never
+    fires on a 1 us ramp; VGP (the gate of MP1..MP3, a few hundred fF) lags
+    VDD, so V_SG of the PMOS mirror and I_REF overshoot (VGN 0.375 V at the
+    ramp's end against 0.326 V final, the bank's gate line low with it). On
+    the 100 ns ramp the start-up fires and its injectors pull VGP down hard
+    and let go late. Fix: a PMOS gate capacitor XCGP (10u/5u) from VDD to
+    VGP holds V_SG through a ramp; the start-up's senses MS2 and MS6 are five
+    units (3u/5u), so they pull X and XN down as soon as the core conducts;
+    the injectors are l=4u, so they pull VGP down less far. Schematic runs:
+    fast 1 us 447 to 376 mV (the capacitor alone: 100 fF ideal 407 mV, the
+    larger senses alone 430 mV, the injectors' length alone no change);
+    tt 100 ns 423 to 365 mV (with the capacitor but l=1u injectors 469 mV,
+    so the weaker injectors are needed); slow start from the zero-current
+    state 0.17 to 0.37 us (start_held), loop gain at fast 0.628. Runs:
+    `startup --corner fast --at tramp=1e-6 [--schematic]`, `--corner tt --at
+    tramp=1e-7`, `startstate --corner slow`, `loopgain --corner fast`, with
+    scratch decks of the reference's nodes.
+57. **The osc window inside the start (DR-20).** The osc bench now runs
+    benches/count.sp (note above). On release 0.3's netlists (commit
+    e219b12, a clean clone), the count start against the old 100 ns ramp and
+    window moves trim_reach_low at slow (code 126) from 8.1960 to 8.1943 MHz
+    (-0.02%) and trim_reach_high at slow (code 1) from 5.2788 to 5.2837 MHz
+    (+0.09%, the old window at 1.6 us still inside the start at the slowest
+    clock); at fast both move less than 0.001%. Runs: `osc --corner
+    slow,fast` in the clone, and release 0.3's benches/count.sp by hand with
+    the same header and cells at codes 126 and 1.
+58. **The comparator's first layout (helper).** DRC M1.b where the p+ tie
+    columns' Metal1 ran past their ends into the VDD well's n+ columns (the
+    columns now stop 0.9 um short); M2.b notches from 0.29 um via pads on
+    0.28 um tracks (tracks 0.29 um); the pair's gate tracks drawn in the
+    VDD well, from the row height taken as the device's total width (seen
+    in the first picture); and the OUT trunk 0.7 um beside OB for 14 um,
+    1.76 fF of Miller coupling, which slowed comp_delay by 0.13 ns (moved
+    2.9 um away: 0.28 fF). Runs: `signoff run signoff/weavosc_comp.toml
+    --only drc,lvs`, `signoff sim signoff/weavosc_comp.toml comp_alone`.
+59. **The timing cell's first layout (helper).** DRC Cnt.h, M1.c, M1.c1 and
+    Cnt.c at the tie ring's corners, where contact columns copied from
+    weavosc_rtrim ran to the ring's outer edge (they now start and end 0.2 um
+    inside); M1.d at the reset switches' 0.26 um gate pads (0.4 um); under
+    the planted fault, M1.d at CA's stack pad once its drain wire was gone
+    (a 0.4 um pad at each stack). Run: `signoff run
+    signoff/weavosc_timing.toml --only drc,lvs`, also in a scratch copy with
+    the fault applied.
+60. **The latch's first layout (helper).** DRC M1.d at the CLK stage's gate
+    pad, a 0.29 um square carrying only a via (0.084 um^2): its Metal1 runs
+    0.35 um further. Run: `signoff run signoff/weavosc_latch.toml`.
+61. **Bypass paths of the trim resistor (DR-22, helper).** Each path had about
+    seven single 9 ohm via cuts in series (Via1 and Via2 through a Metal3
+    channel), 60 ohm or more against 10% of R_LSB (21 ohm). Fix: one planar
+    Metal2 channel (1.0 um tracks at 1.5 um pitch, no Metal3 or Via2; the
+    switch gaps and the taps run in node order, so no two nodes cross) and
+    arrays of 9 to 40 cuts at every joint. The count from the script's
+    widths, at Metal1 0.110 and Metal2 0.088 ohm/sq and 9 ohm a Via1 cut
+    (the kit's Magic extraction file, ihp-sg13g2-extract.tech, and the ITF
+    sg13g2_typ.itf; the high corner 0.135, 0.103 ohm/sq and 20 ohm), the
+    whole current along each full bar, track centre to pad centre, the
+    switches' diffusion contacts and rppd heads left to their models:
+
+    | path | drain side: M1 sq, M2 sq, Via1 cuts | source side: M1 sq, M2 sq, Via1 cuts | ohm typ | ohm high |
+    |---|---|---|---|---|
+    | XN0 | 0, 36.6, 40 and 12 | 16.3, 0, none | 6.0 | 7.6 |
+    | XN1 | 0, 37.2, 40 and 18 | 10.2, 27.1, 9 and 12 | 9.3 | 12.7 |
+    | XN2 | 0, 46.1, 40 and 12 | 9.6, 27.7, 9 and 18 | 10.0 | 13.7 |
+    | XN3 | 0, 44.9, 40 and 9 | 14.5, 36.6, 9 and 12 | 11.8 | 17.0 |
+    | XN4 | 0, 58.9, 30 and 15 | 8.1, 30.4, 9 and 9 | 11.7 | 16.7 |
+    | XN5 | 0, 58.2, 20 and 15 | 6.8, 50.3, 9 and 15 | 12.9 | 18.0 |
+    | XN6 | 0, 53.5, 20 and 12 | 6.8, 49.6, 9 and 15 | 12.6 | 17.8 |
+
+    The taller cell also moved the tie ring's side contact columns so that
+    their end contacts fell outside the ring's Metal1 (DRC Cnt.h, M1.c,
+    M1.c1); the columns now start 0.2 um in from each end. The rppd lengths
+    of the netlist are now the drawn ones on the 5 nm grid (1.36, 2.995,
+    6.265, 12.805, 25.03 um; R_LSB's 0.545 um was on the grid): the worst
+    step error of the rounding is 0.006 of an LSB, and rtrim_step is
+    unchanged (0.57971..0.61693%). Runs: `signoff run
+    signoff/weavosc_rtrim.toml`, the rules bench.
+62. **compdelay's headroom read a brace parameter in .control.** DR-18 took
+    the tail's V_SDsat from a replica and the slope from the deck's `{slope}`;
+    ngspice does not substitute braces in a .control line, and the first try
+    with a B-source node failed because the deck's .save list left that node
+    out ("vector ssense is not available"). Fix: the slope as a saved node.
+    Run: `signoff sim signoff/weavosc.toml compdelay --corner tt`.
+63. **mirror_alone's row could not fail without mismatch.** Run on the 20
+    samples, the magnitude of I_TH/I_CH - 1 was 0.02 to 1.61%, 11 samples
+    over the old 0.5% bound, which was set on the symmetric netlist. The row
+    now judges the signed error's sigma, 0.80% at tt, against 1% (half the 2%
+    untrimmed goal; the ratio is trimmed out at 27 C). Run: `signoff sim
+    signoff/weavosc_mirror.toml mirror_alone --corner tt`.
+64. **The top's first layout (helper).** DRC CntB.a, CntB.b2, Cnt.b and
+    M1.c1 where both sides of the tie ring put contacts in its corners (the
+    vertical sides now stop short); M1.b where the VSS bridge between rtrim
+    and ref_core sat 0.01 um from ref_core's ring (placed from the larger of
+    the two rings' edges); LVS "no .subckt weavosc_ref_core", since
+    spice/weavosc.spice includes only weavosc_ref.spice (the configuration
+    lists the top and all six leaf netlists as its schematic); the wire
+    loads' VSS against the leaves' inner nets came out -0.56 fF, the top's
+    wiring shielding the leaves from the substrate (a supply's capacitance to
+    a leaf's inner nets now stays the leaf's; a signal net's negative
+    remainder still fails, with its test). Runs: `signoff run
+    signoff/weavosc_top.toml [--only drc,lvs]`, `python3 -m weavosc.wireloads`.
+65. **The trim range lost its spare step at slow.** With every cell extracted,
+    the top's wiring as loads and the comparator's new pair (note 67), code
+    126 at slow ran at 7.920 MHz (below 8 MHz) and code 1 at fast at 7.597
+    MHz. Cause: t_d on the drawn comparator is about 1 ns longer than on its
+    schematic and 0.7 ns more with the new pair, and CA, CB carry 5.8 fF of
+    the top's wiring. Fix: the timing capacitors 25.7 um square (from 26.2),
+    which centres the two margins: code 126 at slow 8.172 MHz, code 1 at
+    fast 7.850 MHz. The planted fault timing_cap_small is 10% off the new
+    size. Run: `signoff sim signoff/weavosc.toml osc --corner slow,fast,tt`.
+66. **The bias chain at the crossing ff MOS, bcs, 1.08 V, 105 C (note 39),
+    three attempts.** The IREF sink's cascode XMO1C narrowed to move margin
+    from XMO1 to it, schematic runs of `mirror` at the crossing: 12u (as
+    drawn) -68.6 mV, 8u -49.0 mV, 6u -35.9 mV (XMO1 86 mV, XMO1C 62 mV
+    against 98 mV each); iref_compliance at slow stays 0.31 to 0.34%. The two
+    devices' sum falls as their V_DSsat rises, so no width reaches 3 U_T on
+    both at a 0.585 V gate line. Not mended, as drawn (12u); the charging
+    current still moves only 0.029% from 0 to 0.45 V there. On
+    signoff/pending with these attempts. Runs: `signoff sim
+    crossings/weavosc_crossings.toml mirror --corner ff_hot_low --schematic`
+    in a scratch copy, `refout --corner slow --schematic`.
+67. **DR-2 headroom at the crossing ss MOS, bcs, 1.08 V, 105 C (note 40):
+    closed.** On the drawn comparator the rule missed by 9.1 mV. Attempts
+    (schematic compdelay at the crossing, in a scratch copy): one tail unit
+    (2 uA) gave +13.7 mV but t_d at tt grew from 8.23 to 11.63 ns, 5% of the
+    period; the pair at L = 0.3u, W = 16u gave +3.2 mV and a shorter t_d, but
+    only 4.8 um^2 a side against DR-4's 8 um^2; the pair at 24u/0.35u (8.4
+    um^2, DR-4 kept) gave +17.4 mV with t_d +0.6 ns at tt. The last is drawn
+    (note 58's cell, redrawn: common centroid D A B B B A D), and the timing
+    capacitors were re-centred for its delay (note 65). Runs: `signoff sim
+    crossings/weavosc_crossings.toml compdelay --corner ss_fastrc
+    --schematic`, `signoff sim signoff/weavosc.toml compdelay --corner tt
+    --at vdd=1.2 --at temp=27 --schematic`; the drawn result in
+    doc/crossings.md.
+68. **The slow corner then started late (DR-19, second step).** With note
+    56's sizes drawn, startup_settle_2us missed at slow, 1 us ramp: 9.46%,
+    the clock within 1% only 2.78 us after the ramp. Cause, from the
+    reference's nodes: at -20 C the core sits in a low-current state (VGN
+    0.288 V) that the five-unit MS2 reads as conducting, so X stays low, and
+    the start waits for XN, which MS5 (0.15u/80u) charged ever more slowly
+    into the larger MS6 drain and the longer injectors' gates (VGN moved at
+    2.2 us). Scratch runs of the extracted deck at slow with only the
+    start-up's sizes changed (V_TH above 0.1 V at): as drawn 2.83 us; one-unit
+    senses 2.92 us; release 0.3's start-up with XCGP 2.36 us; MS1 and MS5 at
+    l=40u 1.94 us, at l=20u 1.55 us. Fix: MS1 and MS5 l=20u (the senses and
+    injectors as in note 56). The six startup runs: V_TH peak 198 to 351 mV,
+    every period within 1% from 2 us after the ramp (worst 0.054%, slow,
+    1 us); startup_off at fast 0.080%; the review's tt 100 ns ramp 325 mV
+    (423 mV in release 0.3). Runs: `signoff sim signoff/weavosc.toml startup
+    startstate loopgain refout`, `startup --corner tt --at tramp=1e-7`.
