@@ -2,8 +2,10 @@ weavosc design review table
 ===========================
 
 One row for each finding of the design review of the plan (DR-1 to DR-12,
-before release 0.1; DR-13 to DR-18, after it) and for the second-review case
-of issue 4. Severity is this project's ranking of the failing case had it
+before release 0.1; DR-13 to DR-18, after it; DR-19 to DR-24 after release
+0.3, with DR-27 and DR-29 from the review of the plan for release 0.4) and
+for the second-review case of issue 4. DR-25, DR-26 and DR-28 concern the
+power-down of release 0.5 and are not built yet. Severity is this project's ranking of the failing case had it
 shipped: high (a binding row or a die fails), medium (a margin or a check that
 would let a fault through), low (measured and found harmless). Rows, benches
 and faults are those of ``signoff/weavosc.toml`` and the drawn cells'
@@ -27,7 +29,7 @@ README's results table, which names its run, and in ``signoff/pending``.
    * - DR-2
      - V_TH up to 0.45 V left the comparator tail no headroom at 1.08 V
      - high
-     - V_TH near 0.20 V at R_8, single PMOS tail on the gate line, the headroom rule printed
+     - V_TH near 0.20 V at R_8, single PMOS tail on the gate line, the headroom rule printed; from release 0.4 the input pair 24u/0.35u (8.4 um^2) for the crossing ss MOS, bcs passives, 1.08 V, 105 C (design notes 67)
      - rows vth_bound and comp_headroom (compdelay at code 0, 1.08 V, -20, 27, 105 C); trimmed_accuracy at 1.08 V, 105 C
    * - DR-3
      - error budget did not close at 105 C
@@ -92,7 +94,7 @@ README's results table, which names its run, and in ``signoff/pending``.
    * - DR-15
      - benches drove the trim pins from ideal sources, and no code change in operation was simulated
      - medium
-     - every whole-circuit bench drives TRIM0..TRIM6 through the output stage of the kit's sg13g2_buf_1 (benches/trimdrv.spice), with 100 ps edges
+     - every whole-circuit bench drives TRIM0..TRIM6 through the output stage of the kit's sg13g2_buf_1 (benches/trimdrv.spice, trimpins), with 100 ps edges; from release 0.4 the benches at a static code and a held supply (the counts, lockup, lockup_mid, compdelay, the model's and the jitter's decks) see each driver as its measured output resistance and capacitance (trimstatic), while codestep and startup keep the transistors (design notes 69)
      - row codestep_settling (codestep, 64 to 0 and 64 to 127, every corner)
    * - DR-16
      - the kit's LU.b check passes N+ areas partly out of reach
@@ -109,6 +111,46 @@ README's results table, which names its run, and in ``signoff/pending``.
      - high
      - every figure from node voltages and source currents: replicas outside the cell for V_DSsat, the start-up forced off through its gates for its current; weavosc_ref_core is its own file and drawn cell, weavosc_ref the strap above it; inner nets that benches read are labelled in the layout
      - refout, loopgain, startstate and mirror at every corner in ``signoff run signoff/weavosc.toml`` with the layout keys set
+   * - DR-19
+     - the start-up let go late, so the reference overshot at power-up (V_TH 424 mV against 208 mV at tt on a 100 ns ramp; 463 mV at fast on a 1 us ramp, over 0.45 V)
+     - medium
+     - a PMOS gate capacitor (10u/5u) from VDD to VGP holds the mirror's V_SG through a ramp; the start-up's senses are five units, its injectors l=4u and its pull-ups l=20u, so it fires at once and lets go as soon as the core conducts (design notes 56, 68)
+     - rows startup_vth_peak (peak V_TH at most 450 mV) and startup_settle_2us (every period within 1% from 2 us after the ramp), startup at every corner, ramps of 1 and 10 us; the startup bench prints the peaks of V_TH and CA, the first edge and the time to within 1% (weavosc/startup.py)
+   * - DR-20
+     - the osc bench measured inside the start transient at slow
+     - medium
+     - osc runs the trim runs' count (benches/count.sp) from the oscillating state, after the settling that the settle bench measures; on release 0.3's netlists trim_reach_low and trim_reach_high moved -0.02% and +0.09% at slow (design notes 57)
+     - row settle_count (the same start and window as osc); rows trim_reach_low, trim_reach_high
+   * - DR-21
+     - t_d (13 to 17% of the half period) rested on undrawn comparators
+     - high
+     - weavosc_comp, weavosc_timing and weavosc_latch drawn, then the top cell; every whole-circuit bench runs the six leaves' extractions with the top's wiring as loads (DR-27)
+     - every row of ``signoff/weavosc.toml`` on extracted cells; trimmed_accuracy at slow
+   * - DR-22
+     - capacitance-only extraction left out the wiring in series with the trim switches
+     - low
+     - the bypass paths redrawn on one Metal2 channel with via arrays; each path counted by hand at 6.0 to 12.9 ohm (typical sheet and via resistances; 7.6 to 18.0 ohm at the high corner) against 21 ohm (design notes 61)
+     - the hand count in the design notes from layout/weavosc_rtrim.py's widths; row rtrim_step (signoff/weavosc_rtrim.toml)
+   * - DR-23
+     - the duty cycle was judged only on the symmetric netlists
+     - low
+     - none needed: an own row on the mismatch samples
+     - row duty_cycle_mismatch (osc, 20 fixed-seed samples at tt, 45 to 55%)
+   * - DR-24
+     - the production trim decided an exact tie at its bound in floating point
+     - low
+     - the verified error compared with the bound in whole counts, exactly (fractions); a tie is accepted
+     - tests/test_trim.py: exact ties on each side at 1000 and 3000 cycles of 1 MHz accepted, one count beyond refused (tests/cases/counter/tie_*.csv)
+   * - DR-27
+     - the top's wire loads would be counted twice and would break LVS
+     - high
+     - weavosc/wireloads.py writes spice/weavosc_wires.spice: each inter-block net's capacitance in the top's flat extraction less the leaves' own, coupling kept, in a subcircuit weavosc_loads that the decks include; spice/weavosc.spice stays devices only
+     - signoff/weavosc_top.toml's rebuilt check (the committed file against a fresh build), its LVS, and its row macro_duty on the whole extraction; tests/test_wireloads.py
+   * - DR-29
+     - the cost remainder assumed release 0.3's base, which extraction raises
+     - medium
+     - the re-baseline first: one count at tt, code 64, cost 9.09 s with all six cells extracted against 7.62 s in release 0.3; the counts made cheaper (the trim pins as their drivers' measured output resistance and capacitance where the code is static; each count after the first ends after nine periods of a bound the trim bench knows) (design notes 69)
+     - the trim bench at every corner side by side with release 0.3's (13.1 against 18.6 core-minutes); the whole CI run against release 0.3's in the cost table of the design notes
    * - case 1
      - production trim refuses good dice whose 8 MHz point falls in a wide carry step
      - medium

@@ -7,30 +7,30 @@
 // the loaded node's capacitance and the decision delay both move with the
 // threshold. Parameters are one operating point (process, supply, temperature),
 // from the block runs of the model bench; the defaults are the typical corner
-// (`signoff sim signoff/weavosc.toml model --corner tt`, extracted core).
+// (`signoff sim signoff/weavosc.toml model --corner tt`, every cell extracted, release 0.4).
 // CLK stops low below VDD_ON; a new code takes effect at the next half period.
 `timescale 1ns / 1fs
 
 module weavosc #(
-    parameter real I_CH    = 3.98231e-06,  // charging current, each leg (A)
-    parameter real I_TH    = 3.98220e-06,  // threshold current (A)
-    parameter real R_FIX   = 39146.4,    // R_T at code 127 (ohm)
-    parameter real R_SEG0  = 196.1,      // segment k, in R_T while TRIM[k] = 0 (ohm)
-    parameter real R_SEG1  = 405.4,
-    parameter real R_SEG2  = 825.5,
-    parameter real R_SEG3  = 1666.1,
-    parameter real R_SEG4  = 3341.4,
-    parameter real R_SEG5  = 6690.8,
-    parameter real R_SEG6  = 13407.9,
-    parameter real VTH_LO  = 0.15589,    // table points of C_EFF and T_D (V)
-    parameter real VTH_MID = 0.20816,
-    parameter real VTH_HI  = 0.26155,
-    parameter real C_LO    = 1.09197e-12, // C_EFF at the points (F)
-    parameter real C_MID   = 1.08268e-12,
-    parameter real C_HI    = 1.07715e-12,
-    parameter real TD_LO   = 7.6355e-09,    // T_D at the points (s)
-    parameter real TD_MID  = 7.7353e-09,
-    parameter real TD_HI   = 7.8244e-09,
+    parameter real I_CH    = 3.98204e-06,  // charging current, each leg (A)
+    parameter real I_TH    = 3.98193e-06,  // threshold current (A)
+    parameter real R_FIX   = 39146.6,    // R_T at code 127 (ohm)
+    parameter real R_SEG0  = 195.9,      // segment k, in R_T while TRIM[k] = 0 (ohm)
+    parameter real R_SEG1  = 405.1,
+    parameter real R_SEG2  = 825.2,
+    parameter real R_SEG3  = 1665.9,
+    parameter real R_SEG4  = 3341.3,
+    parameter real R_SEG5  = 6690.4,
+    parameter real R_SEG6  = 13407.4,
+    parameter real VTH_LO  = 0.15588,    // table points of C_EFF and T_D (V)
+    parameter real VTH_MID = 0.20814,
+    parameter real VTH_HI  = 0.26152,
+    parameter real C_LO    = 1.05965e-12, // C_EFF at the points (F)
+    parameter real C_MID   = 1.05094e-12,
+    parameter real C_HI    = 1.04573e-12,
+    parameter real TD_LO   = 9.0154e-09,    // T_D at the points (s)
+    parameter real TD_MID  = 9.1249e-09,
+    parameter real TD_HI   = 9.2185e-09,
     parameter real VDD_ON  = 0.9         // supply below which CLK stops (V)
 ) (
     input  real        VDD,

@@ -1333,3 +1333,26 @@ the commit of the note.
     1 us); startup_off at fast 0.080%; the review's tt 100 ns ramp 325 mV
     (423 mV in release 0.3). Runs: `signoff sim signoff/weavosc.toml startup
     startstate loopgain refout`, `startup --corner tt --at tramp=1e-7`.
+69. **The re-baseline of the cost (DR-29).** One count at tt, code 64, timed
+    as ngspice alone on the same machine: release 0.3's count (the core
+    drawn) 7.62 s, the same count with all six cells extracted 9.09 s
+    (+19%). Two levers, each judged with the settle bench and a count:
+    - the trim pins at a static code as each driver's measured output
+      resistance and capacitance (benches/trimdrv.spice, trimstatic: R_on of
+      the buf_1 output stage 0.98 to 1.22 kohm pulling low and 1.34 to 2.24
+      kohm pulling high over the corners, slow's taken; 2.2 fF of drains and
+      overlaps from the model's operating point): 7.95 s, and the count moved
+      -0.0017% (7.67019 to 7.67006 MHz). codestep, which changes the code,
+      and startup, whose supply ramps, keep the transistor drivers;
+    - the trim bench's counts after the first end after 9.5 periods of a
+      frequency known to be exceeded (the first line count, then 0.9 of the
+      line's prediction, or of the chosen code's count for the measurement),
+      where release 0.3 ran every count for the slowest clock any count may
+      meet (2.13 us); a count that ends too early is run again to the full
+      length (tests/test_trimbench.py).
+    The trim bench at the three corners and six points each, no samples, run
+    side by side with release 0.3's in a clean clone of e219b12 (`signoff sim
+    signoff/weavosc.toml trim --samples 0 -j 4`, both at once on 8 cores):
+    13.1 core-minutes against 18.6 (0.70). Runs: ngspice by hand on the
+    count decks of `signoff sim ... osc --corner tt` in both trees, then the
+    two trim runs.
