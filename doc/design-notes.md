@@ -1356,3 +1356,94 @@ the commit of the note.
     13.1 core-minutes against 18.6 (0.70). Runs: ngspice by hand on the
     count decks of `signoff sim ... osc --corner tt` in both trees, then the
     two trim runs.
+70. **The whole extraction against the assembly.** At tt, code 64, from the
+    oscillating state, 8 periods after 0.4 us: the top's whole extraction
+    (signoff/weavosc_top.toml, macro_duty) runs at 7.797 MHz, 34.20 uA and a
+    49.95% duty cycle; the assembly that every bench of
+    signoff/weavosc.toml runs (the six leaves' extractions, fingers merged,
+    with the top's wiring as loads) at 7.776 MHz, 34.44 uA and 49.84%. The
+    whole extraction is 0.26% faster: a leaf extracted alone holds
+    capacitance that the top's wiring partly shields in the whole (the wire
+    loads' generator keeps a supply's share of it with the leaf, note 64),
+    so the assembly errs slow, and the trim takes out the difference at 27 C.
+    The macro is 172.19 um by 137.17 um, 23619 um^2. Run: the clean-clone CI
+    run of commit e711272 (`bash .ci/run` in /work/ci11).
+
+71. **The trimmed accuracy's margin fell below the design target.** With every
+    cell drawn, trimmed_accuracy reads -1.59 to +2.01% over the three corners
+    (release 0.3: -1.40 to +1.18%) and -1.84 to +2.05% over the 20 samples
+    (-1.63 to +1.57%): met against +/-3%, but with 0.95% of margin where the
+    architecture's design target keeps 1.2% (+/-1.5% by design). The
+    frequency's rise with temperature grew: +1.37% at 105 C at tt against
+    +0.86%. Cause: t_d is about 9.5 ns on the drawn comparator (8.4 ns on
+    release 0.3's schematic, note 65), and t_d falls with temperature by
+    design (DR-3), so its larger share over-compensates rppd's rise. Not
+    mended in this release: a faster comparator (more tail current) gives
+    back the DR-2 headroom that note 67 won. Run: the clean-clone CI run of
+    commit e711272; the re-baseline of note 69 showed it first (+2.01% at
+    slow, 105 C, 1.32 V).
+
+### Simulation cost (release 0.4)
+
+Measured side by side on this session's machine (8 cores, nothing else
+running), the same command in two clean clones, one after the other:
+`bash .ci/run` of commit e711272 (this release) and of commit e219b12
+(release 0.3).
+
+| | release 0.3, e219b12 | release 0.4, e711272 |
+|---|---|---|
+| make test, wall | 1425 s | 1254 s |
+| make test, CPU (GNU time) | 171.1 core-minutes | 139.2 core-minutes |
+| the `signoff run`s, CPU | 170.8 core-minutes | 138.5 core-minutes |
+
+The ratio is 0.81 (make test). The same release 0.3 cost 127.5 core-minutes
+in its own CI run on another machine: the machines differ, which is why the
+two are measured on one. On 2 cores this release's 139 core-minutes are about
+70 minutes here, and about 105 on a machine half again slower, inside CI's
+120. Each configuration's benches, from each run's folders by `python3 -m
+weavosc.cost` (each run's first to last file time; 8 runs at once on 8 cores,
+so a run's time includes its share of the machine):
+
+| configuration | bench | runs | release 0.3 | release 0.4 |
+|---|---|---|---|---|
+| weavosc | trim | 138 | 134.0 | 103.0 |
+| weavosc | osc | 29 | 7.2 | 4.3 |
+| weavosc | startup | 6 | 6.6 | 6.1 |
+| weavosc | settle | 3 | 6.4 | 4.1 |
+| weavosc | lockup_mid | 3 | 2.0 | 3.4 |
+| weavosc | codestep | 6 | 3.4 | 2.9 |
+| weavosc | model | 3 | 2.2 | 2.2 |
+| weavosc | lockup | 3 | 1.9 | 2.1 |
+| weavosc | flow | 1 | 1.6 | 1.9 |
+| weavosc | compdelay | 9 | 1.5 | 1.6 |
+| weavosc | fault timing_cap_small | 1 | 0.7 | 1.3 |
+| weavosc | fault ref_m5_full_size | 1 | 0.3 | 0.9 |
+| weavosc | startstate | 3 | 0.5 | 0.9 |
+| weavosc | jitter | 3 | 0.4 | 0.4 |
+| weavosc | fault ctrl_counter_wraps | 1 | 0.3 | 0.3 |
+| weavosc | lockup_latch | 3 | 0.2 | 0.2 |
+| weavosc | logic | 1 | 0.2 | 0.2 |
+| weavosc_top | macro_duty | 1 | - | 0.2 |
+| weavosc | compoffset | 20 | 0.2 | 0.2 |
+| weavosc_mirror | mirror_alone | 20 | 0.0 | 0.2 |
+| weavosc_latch | latch_alone | 3 | - | 0.1 |
+| weavosc_timing | fault timing_reset_crossed | 1 | - | 0.1 |
+| weavosc_rtrim | trimstep | 3 | 0.0 | 0.1 |
+| weavosc | fault rtrim_drops_tie | 1 | 0.1 | 0.1 |
+| weavosc | fault trim_drops_override | 1 | 0.0 | 0.0 |
+| weavosc_ref_core | refcore | 3 | 0.0 | 0.0 |
+| weavosc | rules | 1 | 0.0 | 0.0 |
+| weavosc | mirror | 3 | 0.0 | 0.0 |
+| weavosc_comp | comp_alone | 3 | - | 0.0 |
+| weavosc | loopgain | 3 | 0.0 | 0.0 |
+| weavosc | refout | 3 | 0.0 | 0.0 |
+| weavosc | trimstep | 3 | 0.0 | 0.0 |
+| weavosc_timing | timing_alone | 3 | - | 0.0 |
+| all | | 258 / 286 | 169.7 | 136.8 |
+
+The trim bench is 103.0 core-minutes against 134.0 (note 69's two levers,
+on top of the extraction of the last three cells); the new cells'
+configurations, the top's (its whole DRC, LVS, LEF and extraction, and one
+13 s count on the whole extraction) and the timing cell's fault add about 1
+core-minute; the osc bench costs less since it counts from the oscillating
+state (DR-20).
