@@ -14,7 +14,8 @@ as it oscillates, eight periods counted after the settling that the settle
 bench measures). A count ends after 9.5 periods of a frequency it is known to
 exceed: the lowest a count may meet for the first line code, then 0.9 of what
 the counts made so far predict (the trim line, or the chosen code's count for
-the measurement); a count that ends too early is run again to the full length. Every run includes the same $SIGNOFF_HEADER (models, corner,
+the measurement); a count that ends too early is run again to the full
+length. Every run includes the same $SIGNOFF_HEADER (models, corner,
 seed) and $SIGNOFF_NETLIST (cells); trim runs append only `.param vdd=1.2`
 and `.temp 27`, every run only the count's own .params, so all draw the same
 mismatch.
