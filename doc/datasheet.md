@@ -260,7 +260,7 @@ logic is placed and routed alone through the kit's OpenROAD flow
   below 0.9 V or TRIM is unknown; a new code takes effect at the next half
   period. The model's frequency is within 1% of the transistors' at each
   corner (the row "model frequency against transistors" above); it runs
-  0.4 to 0.5% fast because it does not model the comparators' kick on the
+  0.3 to 0.5% fast because it does not model the comparators' kick on the
   threshold node (design notes 49). It models neither jitter nor start-up
   time.
 - **Control logic layout.** weavosc_ctrl carries no metal fill: the flow's
