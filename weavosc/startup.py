@@ -41,7 +41,12 @@ def figures(wave, tramp_s):
     if not late.any():
         raise ValueError(f"{wave}: no whole period from {SETTLE_FROM_S * 1e6:g} us after the ramp")
     bad = np.nonzero(err > 1.0)[0]
-    settle_at = starts[bad[-1] + 1] if len(bad) else starts[0]
+    if not len(bad):
+        settle_at = starts[0]
+    elif bad[-1] + 1 < len(starts):
+        settle_at = starts[bad[-1] + 1]
+    else:
+        settle_at = edges[-1]  # not within 1% by the run's end
     return {"vth_peak_mv": 1e3 * vth.max(), "ca_peak_mv": 1e3 * ca.max(),
             "first_edge_us": 1e6 * (edges[0] - tramp_s),
             "settle_1pct_us": 1e6 * (settle_at - tramp_s),
