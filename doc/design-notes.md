@@ -1396,7 +1396,11 @@ running), the same command in two clean clones, one after the other:
 | make test, CPU (GNU time) | 171.1 core-minutes | 139.2 core-minutes |
 | the `signoff run`s, CPU | 170.8 core-minutes | 138.5 core-minutes |
 
-The ratio is 0.81 (make test). The same release 0.3 cost 127.5 core-minutes
+The ratio is 0.81 (make test). A later clean-clone run of commit 874aed2
+(the same netlists and benches, a test and the start's figures' end case
+added) took 149.0 core-minutes and 1347 s on the same machine with nothing
+else running: runs of one tree spread by several percent, and against release
+0.3's 171.1 that is 0.87. The same release 0.3 cost 127.5 core-minutes
 in its own CI run on another machine: the machines differ, which is why the
 two are measured on one. On 2 cores this release's 139 core-minutes are about
 70 minutes here, and about 105 on a machine half again slower, inside CI's
