@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/weavosc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY      ?= python3
-CELLS   := weavosc_ref_core weavosc_mirror weavosc_rtrim weavosc_timing weavosc_comp weavosc_latch
+CELLS   := weavosc_ref_core weavosc_mirror weavosc_rtrim weavosc_timing weavosc_comp weavosc_latch weavosc_en
 OSC_RUN := build/signoff/weavosc.sim.osc/spec/osc/tt
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

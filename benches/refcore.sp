@@ -1,8 +1,8 @@
 weavosc refcore: the reference core alone, loop closed in the deck, I_REF at the bank's levels
-* the strap between BRK_D and BRK_L is a 0 V source here, as in weavosc_ref
+* the strap between BRK_D and BRK_L is a 0 V source here, as in weavosc_ref; powered up (PD low, PDB high)
 
 vdd vdd 0 {vdd}
-xc  vdd 0 iref irefc brkd brkl weavosc_ref_core
+xc  vdd 0 iref irefc brkd brkl 0 vdd weavosc_ref_core
 vbrk brkd brkl 0
 vo  iref  0 {vdd-0.55}
 vc  irefc 0 {vdd-0.65}

@@ -6,7 +6,8 @@
 #
 # floorplan: left column rtrim (TRIM pins down to the bottom edge) under ref_core, a
 # channel between them for VTH, IREF and IREFC; right column about the V_TH line x = XC,
-# bottom to top: mirror, comparators A (mirrored) and B, latch (turned 180), timing.
+# bottom to top: mirror, comparators A (mirrored) and B, latch (turned 180), timing,
+# and weavosc_en beside ref_core's PD and PDB, its EN pin up to the top edge.
 # wiring: Metal3 runs horizontal, Metal4 vertical (Metal4 over ref_core only for the
 # drops and the strap); CA and CB, SA and SB, IREF to both VBP are mirror images about
 # XC; the timing cell is two translated halves, so RSTA and RSTB are alike, not mirrored.
@@ -15,7 +16,7 @@ import os
 import klayout.db as db
 
 LEAVES = ["weavosc_ref_core", "weavosc_mirror", "weavosc_rtrim", "weavosc_comp",
-          "weavosc_timing", "weavosc_latch"]
+          "weavosc_timing", "weavosc_latch", "weavosc_en"]
 SRC = globals().get("leaves", "build/layout")
 
 ly = db.Layout()
@@ -171,7 +172,7 @@ colx = max(rt.bb.right, ref.bb.right)
 X_D = [colx + 1.2 + GAPX * i for i in range(3)]        # drops: VTH, IREFC, IREF
 X_VDD = (X_D[2] + 0.9, X_D[2] + 2.1)                    # VDD riser, Metal2
 cw = CELLS["weavosc_comp"][1].width()
-XA_EDGE = X_VDD[1] + 1.1 + 3 * GAPX                     # comparator A's outer edge
+XA_EDGE = X_VDD[1] + 1.1 + 4 * GAPX                     # comparator A's outer edge
 GC = 3.0                                                # gap between the comparators
 XC = XA_EDGE + cw + GC / 2
 
@@ -190,10 +191,18 @@ tp = CELLS["weavosc_timing"][2]
 tim_x = XC - (tp["CA"][1].x + tp["CB"][1].x) / 2 + CELLS["weavosc_timing"][1].left
 tim = Inst("weavosc_timing", R0, tim_x, lat.bb.top + 3.5)
 
-X_A = [XA_EDGE - GAPX * (i + 1) for i in range(3)]        # A side: CA, IREF, SA trunks
-X_B = [2 * XC - x for x in X_A]                          # B side: CB, IREF, SB
+X_A = [XA_EDGE - GAPX * (i + 1) for i in range(4)]        # A side: CA, IREF, SA, HOLD trunks
+X_B = [2 * XC - x for x in X_A[:3]]                      # B side: CB, IREF, SB
 
-W = max(tim.bb.right, cb_.bb.right, mir.bb.right, X_B[2]) + 2.0 + RING
+# weavosc_en above the timing cell, its VDD rail level with ref_core's n-well ring;
+# above the timing cell three Metal3 tracks: HOLD across both comparators' trunks,
+# CLK from the right edge, VBP (IREF)
+Y_HD, Y_K, Y_VB = tim.bb.top + 1.0, tim.bb.top + 2.0, tim.bb.top + 3.0
+EN_RAIL = (8.85, 9.55)                                  # weavosc_en's VDD rail, its own y
+en = Inst("weavosc_en", R0, ref.bb.right + 3.4, ref.shape("VDD").bottom + 1.5 - EN_RAIL[0])
+
+W = max(tim.bb.right, cb_.bb.right, mir.bb.right, X_B[2]) + 3.2 + RING
+XH, XK = W - RING - 2.2, W - RING - 1.0                   # right-edge risers: HOLD, CLK
 H = max(ref.bb.top, tim.bb.top) + 1.5 + RING
 
 # tie ring (VSS) at the macro's edge
@@ -362,11 +371,74 @@ for net in ("RSTA", "RSTB"):
     vw("m2", xs, Y_S, s.bottom + 0.3)
     name(net, "m3", (xl_ + xs) / 2, Y_R)
 
-# CLK: latch buffer out to the right edge on Metal3
+# CLK: latch buffer out to the right edge on Metal3; up the right edge to weavosc_en
 xk, yk = lat.at("CLK", lat.local("CLK").bottom + 0.7)
 stack(xk, yk, "m1", "m3")
 hw("m3", xk, W - 0.15, yk)
 pin("CLK", "m3", W - 0.6, yk - 0.15, W, yk + 0.15)
+stack(XK, yk, "m3", "m4")
+vw("m4", XK, yk, Y_K)
+stack(XK, Y_K, "m3", "m4")
+
+
+def en_stub(net, y):
+    # a Metal3 track at y into weavosc_en's bottom-edge port, up on Metal4
+    x, ye = en.p(net)
+    hw("m3", x, x, y)
+    stack(x, y, "m3", "m4")
+    vw("m4", x, y, ye + 0.15)
+    stack(x, ye + 0.15, "m3", "m4")
+    return x
+
+
+xc_en = en_stub("CLK", Y_K)
+hw("m3", xc_en, XK, Y_K)
+name("CLK", "m3", (xc_en + XK) / 2, Y_K)
+
+# HOLD: weavosc_en to both comparators, A's trunk left of the timing cell, B's up the
+# right edge (a level that moves only at a stop or a start: the halves need not match)
+xh_en = en_stub("HOLD", Y_HD)
+hw("m3", X_A[3], XH, Y_HD)
+for comp, xt, side in ((ca_, X_A[3], -1), (cb_, XH, 1)):
+    yh = comp.p("HOLD")[1]
+    hw("m2", comp.bb.left if side < 0 else comp.bb.right, xt, yh, w=0.29)
+    stack(xt, yh, "m2", "m4")
+    stack(xt, Y_HD, "m3", "m4")
+    vw("m4", xt, yh, Y_HD)
+name("HOLD", "m3", (X_A[3] + xh_en) / 2, Y_HD)
+
+# VBP: IREF's drop beside ref_core, on up to weavosc_en
+xv_en = en_stub("VBP", Y_VB)
+stack(X_D[2], Y_IREF, "m3", "m4")
+vw("m4", X_D[2], Y_IREF, Y_VB)
+stack(X_D[2], Y_VB, "m3", "m4")
+hw("m3", X_D[2], xv_en, Y_VB)
+
+# PD and PDB: ref_core's right edge to weavosc_en's left edge, a Metal3 jog each
+for net, xj in (("PD", ref.bb.right + 0.9), ("PDB", ref.bb.right + 2.1)):
+    xr, yr = ref.p(net)
+    xe, ye = en.p(net)
+    hw("m2", xr, xj, yr)
+    stack(xj, yr, "m2", "m3")
+    vw("m3", xj, yr, ye)
+    stack(xj, ye, "m2", "m3")
+    hw("m2", xj, xe, ye)
+    name(net, "m3", xj, (yr + ye) / 2)
+
+# EN: weavosc_en's pin straight up to the top edge
+xe, ye = en.p("EN")
+vw("m3", xe, ye, H - 0.15)
+pin("EN", "m3", xe - 0.15, H - 0.6, xe + 0.15, H)
+
+# weavosc_en's supplies: its top VSS rail up to the tie ring; VDD on Metal2 over its
+# left VSS column, from ref_core's n-well ring to the rail
+box("m1", en.bb.left + 8.0, en.bb.top - 0.8, en.bb.left + 10.0, H - RING + 0.3)
+yv = en.bb.bottom + (EN_RAIL[0] + EN_RAIL[1]) / 2
+rvr = ref.shape("VDD")
+hw("m2", rvr.right - 0.6, en.bb.left + 3.0, yv)
+for xv in (rvr.right - 0.45, en.bb.left + 2.6):
+    box("v1", xv - 0.095, yv - 0.095, xv + 0.095, yv + 0.095)
+    box("m1", xv - 0.2, yv - 0.15, xv + 0.2, yv + 0.15)
 
 # output
 gds = os.path.abspath(globals().get("out", "build/layout/weavosc.gds"))

@@ -6,7 +6,7 @@
 # VDD rail. Each row's drains and sources go down to Metal2 tracks of their nets, its gates
 # up to gate tracks; Metal3 trunks join one net's tracks across rows.
 # INN leaves at the left edge (the top mirrors the two instances about the V_TH line);
-# INP, VBP and OUT at the right edge.
+# INP, VBP, OUT and HOLD at the right edge.
 import os
 import klayout.db as db
 
@@ -18,6 +18,8 @@ TAIL_W, TAIL_L = 3.0, 2.0      # XMT1, XMT2, XMP5, XMP6 w=3u l=2u
 LOAD_W, LOAD_L = 2.0, 1.0      # XM3, XM4 w=2u l=1u, and their dummies
 M5_W, M5_L = 2.0, 0.5          # XM5 w=2u l=0.5u
 PI_W, NI_W, INV_L = 1.0, 0.5, 0.13   # XPI w=1u, XNI w=0.5u, l=0.13u
+MH_W = 0.3                     # XMH w=0.3u l=0.13u
+MH_GAP = 0.3                   # XM5 to XMH: drain beside drain, one short Metal1 bridge on OB
 
 # layers
 ly = db.Layout()
@@ -139,7 +141,9 @@ class Row:
         return self.y0 - 0.5 - TRACK_PITCH * self.below.index(net)
 
     def gy(self, net):
-        return self.y0 + self.wmax + 0.38 + TRACK_PITCH * self.above.index(net)
+        # an entry of above may be a tuple: nets that share one gate track height apart in x
+        i = next(i for i, a in enumerate(self.above) if net == a or (isinstance(a, tuple) and net in a))
+        return self.y0 + self.wmax + 0.38 + TRACK_PITCH * i
 
     def strip_down(self, s, net):
         if self.rail and net == self.rail[0]:
@@ -151,7 +155,8 @@ class Row:
         track(net, yt, s.center().x)
 
     def add(self, kind, w, l, ng, x, strips, gate):
-        """strips: net of each Metal1 strip, left to right; gate None: a dummy on strips[0]"""
+        """strips: net of each Metal1 strip, left to right (None: joined by hand, not taken
+        down); gate None: a dummy on strips[0]"""
         c, m1, poly, act = pcell(kind, w, l, ng)
         y0 = self.y0
         top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(x, y0))))
@@ -182,7 +187,8 @@ class Row:
         via1(xg, yg)
         track(gate, yg, xg)
         for s, net in zip(m1, strips):
-            self.strip_down(s, net)
+            if net is not None:
+                self.strip_down(s, net)
         return m1
 
     def psd(self):
@@ -199,9 +205,10 @@ W = 21.5                        # cell width
 TIE_L, TIE_R = 0.3, W - 0.8     # left edges of the edge tie columns (0.5 wide)
 TW = 0.5
 
-# NMOS row: dummy, XM3, XM4, dummy, XM5, XNI; the mirror pair's sources meet in the middle
+# NMOS row: dummy, XM3, XM4, dummy, XM5, XMH, XNI; the mirror pair's sources meet in the
+# middle. HOLD's gate track is at Y's height, right of Y's track
 Y_RAIL = (0.3, 0.9)
-nrow = Row(3.5, ["Y", "X", "OB", "OUT"], ["Y", "X", "OB"], LOAD_W, rail=("VSS", Y_RAIL[1] - 0.11))
+nrow = Row(3.5, ["Y", "X", "OB", "OUT"], [("Y", "HOLD"), "X", "OB"], LOAD_W, rail=("VSS", Y_RAIL[1] - 0.11))
 pw2 = pcell("pmos", 2 * PAIR_F, PAIR_L, 2)[3].width()
 pw3 = pcell("pmos", 3 * PAIR_F, PAIR_L, 3)[3].width()
 pdw = pcell("pmos", PDUM_W, PAIR_L, 1)[3].width()
@@ -215,8 +222,11 @@ nrow.add("nmos", LOAD_W, LOAD_L, 1, x_m4, ["VSS", "X"], "Y")                 # X
 x_d = x_m4 + lw + GAP
 nrow.add("nmos", LOAD_W, LOAD_L, 1, x_d, ["VSS"], None)
 x_m5 = x_d + lw + GAP
-nrow.add("nmos", M5_W, M5_L, 1, x_m5, ["VSS", "OB"], "X")                    # XM5
-x_ni = x_m5 + pcell("nmos", M5_W, M5_L)[3].width() + GAP
+m1_m5 = nrow.add("nmos", M5_W, M5_L, 1, x_m5, ["VSS", "OB"], "X")            # XM5
+x_mh = x_m5 + pcell("nmos", M5_W, M5_L)[3].width() + MH_GAP
+m1_mh = nrow.add("nmos", MH_W, INV_L, 1, x_mh, [None, "VSS"], "HOLD")        # XMH
+box("m1", m1_m5[1].left, m1_mh[0].bottom, m1_mh[0].right, m1_mh[0].top)    # OB: drain to drain
+x_ni = x_mh + pcell("nmos", MH_W, INV_L)[3].width() + GAP
 nrow.add("nmos", NI_W, INV_L, 1, x_ni, ["VSS", "OUT"], "OB")                 # XNI
 
 # input pair in its own n-well: D A B B B A D, A = XM1 (INP, drain Y) ng=3, B = XM2 (INN,
@@ -292,8 +302,8 @@ for xl in (TIE_L, TIE_R):
 
 # ports out to the edges
 track("INN", prow.gy("INN"), 0.0 + 0.2)
-for net, row in (("INP", prow), ("VBP", trow), ("OUT", nrow)):
-    y = row.gy(net) if net in row.above else row.ty(net)
+for net, row in (("INP", prow), ("VBP", trow), ("OUT", nrow), ("HOLD", nrow)):
+    y = row.ty(net) if net in row.below else row.gy(net)
     track(net, y, W - 0.2)
 
 # draw tracks and trunks
@@ -308,6 +318,7 @@ label("INN", "m2", 0.15, prow.gy("INN"))
 label("INP", "m2", W - 0.15, prow.gy("INP"))
 label("VBP", "m2", W - 0.15, trow.gy("VBP"))
 label("OUT", "m2", W - 0.15, nrow.ty("OUT"))
+label("HOLD", "m2", W - 0.15, nrow.gy("HOLD"))
 label("VSS", "m1", W / 2, (Y_RAIL[0] + Y_RAIL[1]) / 2)
 label("VDD", "m1", W / 2, Y_TOP + TW / 2)
 # inner nets that benches probe

@@ -2,6 +2,8 @@
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #   klayout -zz -r layout/weavosc_ref_core.py -rd out=build/layout/weavosc_ref_core.gds [-rd png=FILE]
 # bottom to top: K = 4 array beside the sink array (R_B over it); cascodes and start-up; n-well.
+# power-down: the NMOS clamps in a row over the start-up, the PMOS switches at the n-well's
+# right end; PD and PDB leave on Metal2 at the right edge.
 # each row of devices has its own Metal2 tracks (sources, drains below; gates above);
 # Metal3 trunks join one net's tracks across rows.
 import math
@@ -23,6 +25,7 @@ PC_W, PC_L, PC_NG = 16.0, 1.0, 4     # XMP1C..3C w=16u l=1u ng=4
 MP4_W, MP4_L = 0.8, 2.0        # XMP4 w=0.8u l=2u
 CGP_W, CGP_L, CGP_NG = 10.0, 5.0, 2   # XCGP w=10u l=5u as two 5u fingers: the PMOS row grows 1 um, not 6
 MSP_W, MSP_L = 0.15, 20.0      # XMS1, XMS5 w=0.15u l=20u
+SW_W, SW_L = 0.3, 0.13         # XMS1S, XMS5S, XMQN, XMQX, XMQXN, XMQP, XMQR w=0.3u l=0.13u
 RB_W, RB_L = 0.5, 77.0         # XRB rppd w=0.5u l=77u, drawn as equal strips in series
 
 # layers
@@ -33,7 +36,7 @@ top = ly.create_cell("weavosc_ref_core")
 LAY = {k: ly.layer(*v) for k, v in {
     "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
-    "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25)}.items()}
+    "m1t": (8, 25), "m2t": (10, 25), "m3t": (30, 25), "m2p": (10, 2)}.items()}
 
 
 def box(layer, x1, y1, x2, y2):
@@ -129,20 +132,22 @@ class Row:
     """devices side by side on one baseline; each Metal1 strip of a device goes down to the
     Metal2 track of its net, each gate up to the track of its gate net"""
 
-    def __init__(self, y0, below, above):
+    def __init__(self, y0, below, above, share=None):
+        """share: a net that takes another's track height, on its own stretch of x"""
         self.y0, self.below, self.above = y0, below, above
+        self.share = share or {}
         self.devs = []
 
     def top(self):
         """highest Metal1 or Metal2 edge of the drawn row"""
-        used = [g for g in self.above if any(d[6] == g for d in self.devs)]
+        used = [g for g in self.above if any(self.share.get(d[6], d[6]) == g for d in self.devs)]
         return max([self.y0 + self.wmax + 0.53] + [self.gy(g) + 0.145 for g in used])
 
     def ty(self, net):
-        return self.y0 - 0.5 - TRACK_PITCH * self.below.index(net)
+        return self.y0 - 0.5 - TRACK_PITCH * self.below.index(self.share.get(net, net))
 
     def gy(self, net):
-        return self.y0 + self.wmax + 0.38 + TRACK_PITCH * self.above.index(net)
+        return self.y0 + self.wmax + 0.38 + TRACK_PITCH * self.above.index(self.share.get(net, net))
 
     def add(self, kind, w, l, ng, x, strips, gate, name=None):
         """strips: net of each Metal1 strip, left to right; gate None: a dummy tied to strips[0]"""
@@ -162,6 +167,12 @@ class Row:
             # gate bar above the active, contacts over each finger
             px1, px2 = poly[0].left, poly[-1].right
             box("poly", px1, y0 + wa + 0.08, px2, y0 + wa + 0.56)
+            if px2 - px1 < 0.3:
+                # a short gate: its bar widens to a contact head 0.22 um clear of the active
+                xm = (px1 + px2) / 2
+                px1, px2 = xm - 0.18, xm + 0.18
+                poly = [db.DBox(px1, y0 + wa + 0.22, px2, y0 + wa + 0.56)]
+                box("poly", px1, y0 + wa + 0.22, px2, y0 + wa + 0.56)
             for p in poly:
                 contacts(p.left + 0.07, y0 + wa + 0.30, p.right - 0.07, y0 + wa + 0.46)
             if gate is None:
@@ -332,18 +343,54 @@ su.draw()
 track("VSS", su.ty("VSS"), X_RIGHT - 0.25)
 via1(X_RIGHT - 0.25, su.ty("VSS"))
 
-# n-well: MS1, MS5, then the PMOS row
-Y_TOP_N = math.ceil((cas.top() + 0.5) / 0.1) * 0.1    # substrate tie under the n-well
+# power-down clamps over the start-up row: MQN over MS2, MQX over MS3, MQXN over MS7; each
+# drain drops on Metal1 onto the gate of the device below it (BRK_L, X, XN): no added track
+# on the start-up nodes. PD leaves at the right edge.
+pd = Row(baseline(su.top() + 0.6, ["VSS"]), ["VSS"], ["PD"])    # its VSS track 1.2 um from XN's
+clamps = []
+for dev, net, k in (("MQN", "BRK_L", 1), ("MQX", "X", 3), ("MQXN", "XN", 5)):
+    kind, w, l, ng, x, strips, gate, _ = su.devs[k]
+    assert gate == net
+    poly = pcell(kind, w, l, ng)[2]
+    xq = round((x + (poly[0].left + poly[-1].right) / 2 - 0.5) / 0.1) * 0.1
+    pd.add("nmos", SW_W, SW_L, 1, xq, [None, "VSS"], "PD", dev)
+    clamps.append((net, dev))
+pd.draw()
+for net, dev in clamps:
+    d = pd.placed[dev][0]
+    box("m1", d.left, su.gy(net) - 0.1, d.right, d.bottom + 0.01)
+track("VSS", pd.ty("VSS"), X_RIGHT - 0.25)
+via1(X_RIGHT - 0.25, pd.ty("VSS"))
+track("PD", pd.gy("PD"), X_RIGHT + 0.3)
+
+# IREF on to the n-well for MQR: Metal2 from MO1C's drain, over the clamps, not beside X or XN
+mo1c = cas.placed["MO1C"]
+X_IREF = round(mo1c[1].center().x / 0.005) * 0.005
+Y_IREF = round((pd.top() + 0.7) / 0.01) * 0.01
+via1(X_IREF, mo1c[1].top - 0.3)
+box("m2", X_IREF - 0.14, mo1c[1].top - 0.3, X_IREF + 0.14, Y_IREF)
+track("IREF", Y_IREF, X_IREF)
+
+# n-well: MS1 and MS5 at the left end, their series switches MS1S and MS5S at the right end
+# (source on Metal1 to the well tie; PD on the gate tracks of BRK_L, past its end), then the PMOS row
+Y_TOP_N = math.ceil((max(cas.top(), Y_IREF + 0.14) + 0.5) / 0.1) * 0.1    # substrate tie under the n-well
 Y_NW = Y_TOP_N + 1.3
 P_X0 = 2.5
-p1 = Row(baseline(Y_NW + 1.0, ["VDD", "X"]), ["VDD", "X"], ["BRK_L"])
-p1.add("pmos", MSP_W, MSP_L, 1, P_X0, ["VDD", "X"], "BRK_L")
+X_SW = math.floor((X_RIGHT - 1.5 - pcell("pmos", SW_W, SW_L, 1)[3].width()) / 0.1) * 0.1
+p1 = Row(baseline(Y_NW + 1.0, ["S1", "X"]), ["S1", "X"], ["BRK_L"], {"PD": "BRK_L"})
+p1.add("pmos", MSP_W, MSP_L, 1, P_X0, ["S1", "X"], "BRK_L")
+p1.add("pmos", SW_W, SW_L, 1, X_SW, ["S1", None], "PD", "MS1S")
 p1.draw()
-p2 = Row(baseline(p1.top(), ["VDD", "XN"]), ["VDD", "XN"], ["BRK_L"])
-p2.add("pmos", MSP_W, MSP_L, 1, P_X0, ["VDD", "XN"], "BRK_L")
+p2 = Row(baseline(p1.top(), ["S5", "XN"]), ["S5", "XN"], ["BRK_L"], {"PD": "BRK_L"})
+p2.add("pmos", MSP_W, MSP_L, 1, P_X0, ["S5", "XN"], "BRK_L")
+p2.add("pmos", SW_W, SW_L, 1, X_SW, ["S5", None], "PD", "MS5S")
 p2.draw()
+for row, dev in ((p1, "MS1S"), (p2, "MS5S")):
+    src = row.placed[dev][1]
+    box("m1", src.left, src.bottom, X_RIGHT - 0.2, src.top)
 P3_BELOW = ["VDD", "P1", "P2", "P3", "BRK_D", "VGP", "VNC", "VPC"]
-p3 = Row(baseline(p2.top(), P3_BELOW), P3_BELOW, ["VGP", "VPC"])
+# MQP and MQR at the row's right end: IREF and PDB on the tracks of P1 and VPC, past their ends
+p3 = Row(baseline(p2.top(), P3_BELOW), P3_BELOW, ["VGP", "VPC"], {"IREF": "P1", "PDB": "VPC"})
 PPX = 3.2
 order = ["D", 1, 2, 3, 3, 2, 1, 1, 2, 3, 3, 2, 1, "D"]
 assert all(order.count(k) == PU_UNITS for k in (1, 2, 3))
@@ -361,7 +408,12 @@ p3.add("pmos", MP4_W, MP4_L, 1, xc, ["VDD", "VPC"], "VPC", "MP4")
 xc += pcell("pmos", MP4_W, MP4_L, 1)[3].width() + 1.2
 # CGP: drain, source and bulk on VDD, gate on the VGP track
 p3.add("pmos", CGP_W, CGP_L, CGP_NG, xc, ["VDD"] * (CGP_NG + 1), "VGP", "CGP")
+xc += pcell("pmos", CGP_W, CGP_L, CGP_NG)[3].width() + 1.2
+p3.add("pmos", SW_W, SW_L, 1, xc, ["VGP", "VDD"], "PDB", "MQP")
+xc += pcell("pmos", SW_W, SW_L, 1)[3].width() + 1.2
+p3.add("pmos", SW_W, SW_L, 1, xc, ["VDD", "IREF"], "PDB", "MQR")
 p3.draw()
+track("PDB", p3.gy("PDB"), X_RIGHT + 0.3)
 
 # trunks between the bands: gate nets in the gap between the cascodes and the start-up row
 T_BRKL, T_VGP, T_VPC, T_VNC = 46.0, 46.7, 47.4, 48.1
@@ -386,10 +438,17 @@ for net, x, row in (("X", T_X, p1), ("XN", T_XN, p2)):
     trunk_at(net, x, su.ty(net))
     trunk_at(net, x, su.gy(net))
     trunk_at(net, x, row.ty(net))
-# VDD tracks out to the left well tie
-for row in (p1, p2, p3):
-    track("VDD", row.ty("VDD"), 1.25)
-    via1(1.25, row.ty("VDD"))
+# VDD track out to the left well tie
+track("VDD", p3.ty("VDD"), 1.25)
+via1(1.25, p3.ty("VDD"))
+# power-down: PD up to MS1S and MS5S, IREF up to MQR
+T_PD = X_SW - 0.9
+T_IREF = T_PD - 0.7
+assert T_IREF - 0.5 > p3.placed["MQR"][1].right
+for y in (pd.gy("PD"), p1.gy("PD"), p2.gy("PD")):
+    trunk_at("PD", T_PD, y)
+trunk_at("IREF", T_IREF, Y_IREF)
+trunk_at("IREF", T_IREF, p3.ty("IREF"))
 
 # ties
 tie(0.5, 0.3, X_RIGHT, 0.8, False)
@@ -424,13 +483,17 @@ for net, x, ys in TRUNKS:
 # ports
 label("m1t", "VSS", 0.75, 15.0)
 label("m1t", "VDD", 1.25, Y_NW + 5.0)
-mo1c = cas.placed["MO1C"]
 label("m1t", "IREF", mo1c[1].center().x, mo1c[1].center().y)
 # IREFC ends at its trunk: an M2 pad there for the port (M2.d area)
 box("m2", T_SNK["IREFC"] - 0.4, cas.ty("IREFC") - 0.14, T_SNK["IREFC"] + 0.4, cas.ty("IREFC") + 0.14)
 label("m2t", "IREFC", T_SNK["IREFC"], cas.ty("IREFC"))
 label("m2t", "BRK_D", min(x for t in TRACKS if t[0] == "BRK_D" for x in t[2]), p3.ty("BRK_D"))
 label("m2t", "BRK_L", T_BRKL, cas.ty("BRK_L"))
+# PD and PDB: pins at the right edge, on their Metal2 tracks
+for net, y in (("PD", pd.gy("PD")), ("PDB", p3.gy("PDB"))):
+    box("m2p", X_RIGHT - 0.1, y - 0.14, X_RIGHT + 0.5, y + 0.14)
+    label("m2p", net, X_RIGHT + 0.2, y)
+    label("m2t", net, X_RIGHT + 0.2, y)
 
 out = globals().get("out", "build/layout/weavosc_ref_core.gds")
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)

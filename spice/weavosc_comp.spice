@@ -2,7 +2,7 @@
 * OUT high when INP (the cap ramp) > INN (V_TH)
 * VBP is the bank's gate line, so the delay follows I_REF (DR-3)
 * X rests near VSS whatever INN is, so the delay does not follow V_TH
-.subckt weavosc_comp VDD VSS INP INN OUT VBP
+.subckt weavosc_comp VDD VSS INP INN OUT VBP HOLD
 * tail: 2 bank units, own instances, 4 uA
 XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=1
 XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=1
@@ -20,6 +20,9 @@ XM4 X Y VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMP5 OB VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=1
 XMP6 OB VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=1
 XM5 OB X VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* HOLD high forces OUT high (OB low against MP5, MP6): the DR-7 state, and a driven output
+* when VBP is off and X floats; min L, 0.3u: off, it leaks a few nA at fast against 4 uA
+XMH OB HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * output inverter: restores polarity, sharp edge for the latch
 XPI OUT OB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNI OUT OB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -22,7 +22,7 @@ import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_GDS = [ROOT / "build" / "layout" / f"weavosc_{c}.gds"
-               for c in ("ref_core", "mirror", "rtrim", "timing", "comp", "latch")]
+               for c in ("ref_core", "mirror", "rtrim", "timing", "comp", "latch", "en")]
 DEFAULT_GDS.append(ROOT / "build" / "layout" / "weavosc.gds")  # the macro's top cell
 
 # the kit's layer map with every drawn layer (sg13g2.map holds the metals only)
