@@ -5,7 +5,7 @@ weavosc codestep: the trim code changed while the clock runs (design review DR-1
 .param code=64 code1=0 tstep=0.5u
 
 vdd vdd 0 {vdd}
-xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
 cl clk 0 50f
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code1} tstep={tstep}
 .ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}

@@ -10,7 +10,7 @@ VDDA vdda 0 {vdd}
 .include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .include benches/replica.spice
-XREF vdd 0 iref irefc weavosc_ref
+XREF vdd 0 iref irefc 0 vdd weavosc_ref
 XMIR vdd 0 iref irefc icha ichb inn weavosc_mirror
 VCHA icha 0 0.2
 VCHB ichb 0 0.2
@@ -20,17 +20,17 @@ xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 * A ramps at {slope} (I_CH / C_eff at tt); B's pulse sets the latch to A charging
 VINA ina 0 PWL(0 0 {t0} 0 {t0 + 0.9/slope} 0.9)
 VINB inb 0 PWL(0 0.6 5n 0.6 8n 0)
-XCA vdda 0 ina inn sa iref weavosc_comp
+XCA vdda 0 ina inn sa iref 0 weavosc_comp
 * V_SDsat of A's tail unit from a replica on its nets (DR-18)
 xrt1 xca.tail iref vdda vdda pcopy w=3u l=2u ng=1 ; replica of weavosc_comp XMT1
-XCB vdd 0 inb inn sb iref weavosc_comp
+XCB vdd 0 inb inn sb iref 0 weavosc_comp
 XL vdd 0 sa sb rsta rstb clk weavosc_latch
 XTIM 0 ca cb rsta rstb weavosc_timing
 VCA ca 0 0
 VCB cb 0 0
 CCLK clk 0 50f
 * the top's wiring on these nets (DR-27)
-xloads vdd 0 t0 t1 t2 t3 t4 t5 t6 clk iref irefc ina inb inn rsta rstb sa sb weavosc_loads
+xloads vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd iref irefc 0 vdd ina inb inn rsta rstb sa 0 sb weavosc_loads
 * the ramp's slope as a node, for the headroom rule
 bslope ssense 0 v = {slope}
 .save v(ina) v(inn) v(sa) v(sb) v(rsta) v(rstb) v(clk) v(vdd) i(vdda) v(xca.tail) v(ssense)

@@ -7,7 +7,7 @@ XMB vbp vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1
 IB vbp 0 2u
 VINN inn 0 {vinn}
 VINP inp 0 {vinn}
-XC vdd 0 inp inn out vbp weavosc_comp
+XC vdd 0 inp inn out vbp 0 weavosc_comp
 .save v(out) v(inp) v(inn) v(vdd)
 .control
 dc vinp 0.15 0.25 0.05m

@@ -7,7 +7,7 @@ weavosc count: the macro from its oscillating state, one 8-period count
 .param code=64 tsettle=0.4u tstop=2.13u tlate=0 wave=0
 
 vdd vdd 0 {vdd}
-xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
 cl clk 0 50f
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 .ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}

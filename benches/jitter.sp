@@ -8,7 +8,7 @@ weavosc jitter: noise at comparator A's decision, for the period jitter estimate
 .param code=64 vca=0.2
 
 vdd vdd 0 {vdd}
-xref vdd 0 iref irefc weavosc_ref
+xref vdd 0 iref irefc 0 vdd weavosc_ref
 xmir vdd 0 iref irefc icha cb vth weavosc_mirror
 * charging leg A held at the decision level; hch reads its current (1 V per A, noiseless)
 vsa icha cah 0
@@ -19,9 +19,9 @@ xrt vdd 0 vth t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 * comparator A: INP from vinp (set to the trip point below), INN the real V_TH node
 vinp inpa 0 {vca} ac 1
-xca vdd 0 inpa vth sa iref weavosc_comp
+xca vdd 0 inpa vth sa iref 0 weavosc_comp
 * comparator B: its cap held by its reset
-xcb vdd 0 cb vth sb iref weavosc_comp
+xcb vdd 0 cb vth sb iref 0 weavosc_comp
 * timing block: A's reset open (its cap on vinp), B's closed
 vrsta rsta 0 0
 vrstb rstb 0 {vdd}

@@ -6,7 +6,7 @@ weavosc jitter_ramp: one ramp of the macro for the jitter estimate (slope, ramp 
 .param code=64
 
 vdd vdd 0 {vdd}
-xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
 cl clk 0 50f
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 .ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}

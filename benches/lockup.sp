@@ -1,15 +1,16 @@
 weavosc lockup: the whole macro from both timing capacitors at VDD (DR-7)
 * both caps held at VDD for the operating point, then released
+* weavosc_en forced to its stopped state with EN high: stop asked (S high), timer empty (T at 0)
 .include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64
 
 VDD vdd 0 {vdd}
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
 CL clk 0 50f
 * trim pins through the kit-sized drivers' output resistance and capacitance (DR-15)
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
-.ic v(xdut.ca)={vdd} v(xdut.cb)={vdd}
+.ic v(xdut.ca)={vdd} v(xdut.cb)={vdd} v(xdut.xen.s)={vdd} v(xdut.xen.t)=0
 
 * DR-12 reset leakage probe: CA of a second timing block at 0.45 V (the highest V_TH), RSTA low
 XTL 0 la lb 0 0 weavosc_timing

@@ -1,15 +1,16 @@
 weavosc lockup_mid: the whole macro from a mid-rail latch (DR-7)
 * both latch nodes held at VDD/2 for the operating point, then released
+* weavosc_en's latch nodes M and S at VDD/2 too, its timer full (T at VDD): the other way
 .include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
 .param code=64
 
 VDD vdd 0 {vdd}
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
 CL clk 0 50f
 * trim pins through the kit-sized drivers' output resistance and capacitance (DR-15)
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
-.ic v(xdut.xlat.q)={vdd/2} v(xdut.xlat.qb)={vdd/2}
+.ic v(xdut.xlat.q)={vdd/2} v(xdut.xlat.qb)={vdd/2} v(xdut.xen.m)={vdd/2} v(xdut.xen.s)={vdd/2} v(xdut.xen.t)={vdd}
 
 .tran 0.1n 9u 0 1n
 .save v(clk) v(vdd)

@@ -3,7 +3,7 @@ weavosc loopgain: the reference's positive loop gain by Tian's method (Middlebro
 * both probes at 0 V DC: the operating point is the real one
 * outputs at about where the mirror bank holds them
 
-XC vdd 0 iref irefc brkd brkl weavosc_ref_core
+XC vdd 0 iref irefc brkd brkl 0 vdd weavosc_ref_core
 VDD vdd 0 {vdd}
 VO iref 0 {vdd-0.55}
 VC irefc 0 {vdd-0.65}

@@ -6,7 +6,7 @@ weavosc macro_duty: the drawn macro's whole extraction from its oscillating stat
 .param code=64 tsettle=0.4u tstop=2.13u
 
 vdd vdd 0 {vdd}
-xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
 cl clk 0 50f
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 .ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}

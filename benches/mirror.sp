@@ -6,7 +6,7 @@ weavosc mirror: the bias chain (reference and mirror bank), output currents and 
 .include benches/replica.spice
 
 vdd   vdd 0 {vdd}
-xref  vdd 0 iref irefc weavosc_ref
+xref  vdd 0 iref irefc 0 vdd weavosc_ref
 xmir  vdd 0 iref irefc cha chb th weavosc_mirror
 * outputs at 0.20 V (V_TH at R_8), then 0.45 V (the highest V_TH allowed)
 vcha  cha 0 0.20

@@ -4,7 +4,7 @@ weavosc model_bias: the bias blocks at DC for the real-number model
 .include benches/trimdrv.spice
 .param code=64
 vdd vdd 0 {vdd}
-xref vdd 0 iref irefc weavosc_ref
+xref vdd 0 iref irefc 0 vdd weavosc_ref
 xmir vdd 0 iref irefc cha chb ith weavosc_mirror
 * I_TH read in series with R_T
 vith ith vth 0

@@ -5,18 +5,18 @@ weavosc model_ramp: ramps and decision delay for the real-number model
 .include spice/weavosc_wires.spice
 .param vth=0.2 tsettle=0.4u tstop=1.2u
 vdd vdd 0 {vdd}
-xref vdd 0 iref irefc weavosc_ref
+xref vdd 0 iref irefc 0 vdd weavosc_ref
 xmir vdd 0 iref irefc ca cb ithl weavosc_mirror
 * the threshold leg into a source at V_TH
 vthl ithl 0 {vth}
 vth vth 0 {vth}
 xtim 0 ca cb rsta rstb weavosc_timing
-xcmpa vdd 0 ca vth sa iref weavosc_comp
-xcmpb vdd 0 cb vth sb iref weavosc_comp
+xcmpa vdd 0 ca vth sa iref 0 weavosc_comp
+xcmpb vdd 0 cb vth sb iref 0 weavosc_comp
 xlat vdd 0 sa sb rsta rstb clk weavosc_latch
 cl clk 0 50f
 * the top's wiring on these nets (DR-27), as every whole-circuit deck has it
-xloads vdd 0 0 0 0 0 0 0 0 clk iref irefc ca cb vth rsta rstb sa sb weavosc_loads
+xloads vdd 0 0 0 0 0 0 0 0 clk vdd iref irefc 0 vdd ca cb vth rsta rstb sa 0 sb weavosc_loads
 .ic v(ca)=0 v(cb)=0 v(xlat.q)=0 v(xlat.qb)={vdd}
 bset wsense 0 v = {tsettle}
 .tran 0.1n {tstop} 0 1n

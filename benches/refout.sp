@@ -5,7 +5,7 @@ weavosc refout: reference output compliance, IREF swept from 0.35 V to VDD - 0.3
 
 .include benches/replica.spice
 
-xref vdd 0 iref irefc weavosc_ref
+xref vdd 0 iref irefc 0 vdd weavosc_ref
 vdd vdd 0 {vdd}
 vo iref 0 0.35
 vc irefc 0 {vdd-0.6}

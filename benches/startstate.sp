@@ -7,7 +7,7 @@ weavosc startstate: weavosc_ref start-up from a zero-current state, a 1 ms suppl
 * (a) held supply, zero-current start
 .include spice/weavosc_ref.spice
 VDDA vdda 0 {vdd}
-XA vdda 0 ia irefca weavosc_ref
+XA vdda 0 ia irefca 0 vdda weavosc_ref
 * start-up forced off for startup_off_pct: X and XN to -0.4 V through 1 ohm (DR-6, DR-18)
 rfx xa.xcore.x fx 1e15
 rfxn xa.xcore.xn fx 1e15
@@ -20,14 +20,14 @@ VOA oa 0 0.45
 
 * (b) 1 ms supply ramp from 0
 VDDB vddb 0 PWL(0 0 1m {vdd} 1.05m {vdd})
-XB vddb 0 ib irefcb weavosc_ref
+XB vddb 0 ib irefcb 0 vddb weavosc_ref
 VMB ibl ib 0
 XLB vddb 0 ibl irefcb ob ob ob weavosc_mirror
 VOB ob 0 0.45
 
 * (c) supply dip to 0.4 V for 2 us
 VDDC vddc 0 PWL(0 {vdd} 20u {vdd} 20.1u 0.4 22.1u 0.4 22.2u {vdd} 1.05m {vdd})
-XC vddc 0 ic irefcc weavosc_ref
+XC vddc 0 ic irefcc 0 vddc weavosc_ref
 VMC icl ic 0
 XLC vddc 0 icl irefcc oc oc oc weavosc_mirror
 VOC oc 0 0.45

@@ -5,7 +5,7 @@ weavosc startup: the clock 5 us after a supply ramp, against its final frequency
 .param code=64 tramp=1u
 
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk weavosc
+Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
 CL clk 0 50f
 * trim pins through kit-sized drivers (design review DR-15)
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimpins c0={code} c1={code}

@@ -49,3 +49,29 @@ def test_a_start_not_settled_by_the_end(tmp_path):
 def test_too_few_edges_fail(tmp_path):
     with pytest.raises(ValueError, match="clock rises"):
         startup.figures(wave(tmp_path, [125] * 5), 1e-6)
+
+
+def test_the_shortest_pulse_of_a_settled_start(tmp_path):
+    f = startup.figures(wave(tmp_path, [150, 140, 130, 126] + [125] * 30), 1e-6)
+    assert f["min_pulse_pct"] == pytest.approx(50, abs=0.2)
+
+
+def test_a_runt_shows_as_the_shortest_pulse(tmp_path):
+    path = wave(tmp_path, [125] * 34)
+    d = np.loadtxt(path)
+    t = d[:, 0]
+    # the third high pulse cut to 25 ns: 20% of the period
+    a = 1.5e-6 + 2 * 125e-9
+    d[(t >= a + 25e-9) & (t < a + 70e-9), 3] = 0.0
+    np.savetxt(path, d)
+    assert startup.figures(path, 1e-6)["min_pulse_pct"] == pytest.approx(20, abs=0.2)
+
+
+def test_pulses_on_a_slow_ramp_are_timed_at_half_the_supply_of_their_instant(tmp_path):
+    # the clock runs from 1.5 us while VDD still ramps (10 us ramp): a level of half
+    # the final supply would cut its pulses; half the instant's supply does not
+    path = wave(tmp_path, [125] * 120, tramp=10e-6)
+    d = np.loadtxt(path)
+    d[:, 3] = np.where(d[:, 3] > 0, d[:, 1], 0.0)
+    np.savetxt(path, d)
+    assert startup.figures(path, 10e-6)["min_pulse_pct"] == pytest.approx(50, abs=0.5)

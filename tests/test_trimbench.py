@@ -54,10 +54,10 @@ class _LineBench:
 
 
 def test_counter_reading_floors_and_saturates():
-    assert counter_reading(76, 8.0e6) == "76,32768,4096,1e+06,0"
-    assert counter_reading(76, 8.0e6 - 1.0) == "76,32767,4096,1e+06,0"
-    assert counter_reading(0, 16.0e6 - 245.0) == "0,65534,4096,1e+06,0"
-    assert counter_reading(0, 16.0e6) == "0,65535,4096,1e+06,1"
+    assert counter_reading(76, 8.0e6) == "76,32768,4096,1e+06,0,0"
+    assert counter_reading(76, 8.0e6 - 1.0) == "76,32767,4096,1e+06,0,0"
+    assert counter_reading(0, 16.0e6 - 245.0) == "0,65534,4096,1e+06,0,0"
+    assert counter_reading(0, 16.0e6) == "0,65535,4096,1e+06,1,0"
 
 
 def test_trim_counts_the_line_codes_and_three_verify_codes_once(tmp_path):
@@ -66,7 +66,7 @@ def test_trim_counts_the_line_codes_and_three_verify_codes_once(tmp_path):
     assert bench.codes == [40, 104, 75, 76, 77] and runs == 5
     assert decision.code == 76 and f_code == pytest.approx(1e9 / (2 * (80.0 - 0.23 * 76)))
     lines = (tmp_path / "trim_counts.csv").read_text().splitlines()
-    assert lines[1] == "code,count,window,ref_hz,overflow" and len(lines) == 7
+    assert lines[1] == "code,count,window,ref_hz,overflow,stalled" and len(lines) == 7
 
 
 def test_each_count_after_the_first_ends_after_nine_periods_of_its_known_bound(tmp_path):

@@ -5,8 +5,10 @@
 RUN_FOLDER is signoff's folder of that run (build/signoff/weavosc). Writes
 doc/plots/trimmed_vs_temp.png (frequency after trim against temperature, each
 corner at both supply ends, and the mismatch samples, from spec/values.csv)
-and doc/plots/startup.png (the clock's period by period frequency from the
-10 us supply ramp at each corner, from the startup bench's startup_wave.txt).
+doc/plots/startup.png (the clock's period by period frequency from the
+10 us supply ramp at each corner, from the startup bench's startup_wave.txt)
+and doc/plots/enable.png (EN, CLK and V_TH through a stop and a start at tt,
+from the enable bench's enable_start_wave.txt).
 """
 
 import csv
@@ -100,6 +102,28 @@ def plot_startup(run, caption, tramp="1e-05"):
     fig.savefig(PLOTS / "startup.png")
 
 
+def plot_enable(run, caption):
+    wave = run / "spec" / "enable" / "tt" / "enable_start_wave.txt"
+    d = np.loadtxt(wave)
+    t, clk, en, vth = d[:, 0] * 1e6, d[:, 1], d[:, 3], d[:, 5]
+    fig, axes = plt.subplots(2, 2, sharey="row", figsize=(7.5, 4.5), dpi=100,
+                             gridspec_kw={"width_ratios": [1, 2]})
+    for col, (t0, t1, what) in enumerate(((0.2, 0.9, "the stop"), (1.4, 3.4, "the start"))):
+        m = (t >= t0) & (t <= t1)
+        ax = axes[0][col]
+        ax.plot(t[m], en[m] + 1.5, color="C1", label="EN (offset 1.5 V)")
+        ax.plot(t[m], clk[m], color="C0", label="CLK")
+        ax.set_title(what, fontsize=8)
+        axes[1][col].plot(t[m], 1e3 * vth[m], color="C2")
+        axes[1][col].set_xlabel("time (us)")
+    axes[0][0].set_ylabel("V")
+    axes[0][0].legend(fontsize=6, loc="center left")
+    axes[1][0].set_ylabel("V_TH (mV)")
+    fig.suptitle("weavosc EN through a stop and a start, tt, code 64\n" + caption, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(PLOTS / "enable.png")
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -107,6 +131,7 @@ def main(argv):
     run, caption = pathlib.Path(argv[1]), argv[2]
     plot_trimmed(run, caption)
     plot_startup(run, caption)
+    plot_enable(run, caption)
     return 0
 
 

@@ -68,6 +68,20 @@ ROWS = [
      "period_jitter", "ps", None, "N"),
     ("Model frequency against transistors", "each corner, codes 0, 64, 127",
      "model_accuracy", "%", None, "M against"),
+    ("Supply current with EN low (off)", "each corner, after a 1 us supply ramp with EN low",
+     "offcur_all", "nA", None, None),
+    ("Time from EN's rise to the first CLK edge, from a stop", "each corner, code 64",
+     "enable_first_edge", "us", None, None),
+    ("Time from EN's rise to the first CLK edge, after a supply ramp with EN low",
+     "each corner, code 64", "offcur_first_edge", "us", None, None),
+    ("Shortest CLK pulse from EN's rise, share of the period", "each corner, code 64",
+     "enable_start_pulse", "%", None, None),
+    ("Periods from EN's fall to CLK's last fall", "EN falling at 8 phases (tt), 2 (slow, fast)",
+     "enable_stop_periods", "", None, None),
+    ("Shortest CLK pulse through a stop, share of the period", "EN falling at 8 phases (tt), 2 (slow, fast)",
+     "enable_stop_pulse", "%", None, None),
+    ("Shortest CLK pulse through a supply ramp, share of the period", "each corner, ramps of 1 and 10 us",
+     "startup_min_pulse", "%", None, None),
 ]
 
 

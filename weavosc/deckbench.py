@@ -8,15 +8,16 @@ cells of $SIGNOFF_NETLIST, then the deck, then each row parameter signoff
 sets, such as code or tramp, as a last .param, after the command's own
 NAME=VALUE .params), except that a run stopped by
 ngspice's 'timestep too small' is repeated with a scaled largest step (see
-weavosc.spice.run_deck). Prints every figure the deck prints, and for the
-startup bench the start's figures from its waveforms (weavosc.startup).
+weavosc.spice.run_deck). Prints every figure the deck prints, for the
+startup bench the start's figures from its waveforms (weavosc.startup), and
+for the offcur bench those of the start from EN's rise (weavosc.enable).
 """
 
 import os
 import pathlib
 import sys
 
-from . import startup
+from . import enable, startup
 from .figures import FigureError, require
 from .spice import SimulationError, deck_body, run_deck
 
@@ -71,6 +72,14 @@ def main(argv):
         try:
             tramp_s, = require(figs, ["tramp_s"])
             figs.update(startup.figures(workdir / "startup_wave.txt", tramp_s))
+        except (FigureError, ValueError, OSError) as exc:
+            print(f"{bench} bench failed: {exc}", file=sys.stderr)
+            return 1
+    if bench == "offcur":
+        try:
+            vdd_v, = require(figs, ["vdd_v"])
+            t, clk, en = enable.read(workdir / "offcur_wave.txt")
+            figs.update(enable.start_figures(t, clk, en, 0.5 * vdd_v))
         except (FigureError, ValueError, OSError) as exc:
             print(f"{bench} bench failed: {exc}", file=sys.stderr)
             return 1

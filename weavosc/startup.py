@@ -10,7 +10,12 @@ CA, each as a time and value column pair). From it:
 - settle_1pct_us: from the ramp's end to the start of the first period from
   which every period is within 1% of the final frequency;
 - settle2_error_pct: the largest error of a period that starts 2 us or more
-  after the ramp's end, against the final frequency.
+  after the ramp's end, against the final frequency;
+- min_pulse_pct: the shortest CLK high or low pulse from the first edge to the
+  run's end, in % of the final period (DR-25); here an edge is CLK crossing half
+  the supply of its instant (during a slow ramp at fast the clock starts below
+  half the final supply, where a fixed level would cut its pulses), counted
+  while the supply is at least VDD_EDGE_V (below that no device switches).
 
 The final frequency is that of the run's last eight whole periods.
 """
@@ -19,12 +24,18 @@ import numpy as np
 
 SETTLE_FROM_S = 2e-6
 FINAL_PERIODS = 8
+VDD_EDGE_V = 0.3
 
 
 def rising_edges(t, v, level):
     """Times where v rises through level, interpolated."""
     i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def falling_edges(t, v, level):
+    """Times where v falls through level, interpolated."""
+    return rising_edges(t, -v, -level)
 
 
 def figures(wave, tramp_s):
@@ -47,7 +58,12 @@ def figures(wave, tramp_s):
         settle_at = starts[bad[-1] + 1]
     else:
         settle_at = edges[-1]  # not within 1% by the run's end
+    up = vdd >= VDD_EDGE_V
+    rel = clk[up] - 0.5 * vdd[up]
+    both = np.sort(np.concatenate([rising_edges(t[up], rel, 0.0), falling_edges(t[up], rel, 0.0)]))
+    min_pulse = np.diff(both).min()
     return {"vth_peak_mv": 1e3 * vth.max(), "ca_peak_mv": 1e3 * ca.max(),
+            "min_pulse_pct": 100 * min_pulse * f_final,
             "first_edge_us": 1e6 * (edges[0] - tramp_s),
             "settle_1pct_us": 1e6 * (settle_at - tramp_s),
             "settle2_error_pct": err[late].max()}

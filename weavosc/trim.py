@@ -6,12 +6,13 @@ The tester counts CLK with the control logic's frequency counter over a
 window of reference cycles and writes one reading a line to COUNTFILE, CSV
 with this header line:
 
-    code,count,window,ref_hz,overflow
+    code,count,window,ref_hz,overflow,stalled
 
 code is the trim code applied (integer 0..127), count the counter's result
 (integer; the 16-bit counter saturates at 65535), window the counting window
 in reference cycles (positive integer), ref_hz the reference frequency in Hz
-(positive), overflow the counter's overflow flag (0 or 1). A reading is the
+(positive), overflow the counter's overflow flag (0 or 1), stalled its stalled
+flag (0 or 1: the count ended because CLK stopped, EN low or a dead clock). A reading is the
 frequency count * ref_hz / window, to one count: ref_hz / window Hz (4096
 cycles of 1 MHz: 32768 counts at 8 MHz, about 30 ppm a count). Lines starting
 with # are comments; blank lines are ignored. Every reading of a file must
@@ -36,9 +37,9 @@ the codes to count next (`next = 76 77 78`, exit 3). Given those too, it
 prints `code = N` and the verified error (exit 0). It refuses (exit 1, the
 reason on stderr, no code printed): an empty or garbled file (bad header, a
 missing or extra field, a non-numeric field, mixed windows or reference
-frequencies, an overflow flag not 0 or 1, a count above 16 bits); a code
+frequencies, an overflow or stalled flag not 0 or 1, a count above 16 bits); a code
 outside 0..127; a missing, non-integer, negative or saturated count (65535 or
-the overflow flag set); a count outside the plausible 4..16 MHz; two readings
+the overflow flag set); a stalled count (the stalled flag set: a missing count); a count outside the plausible 4..16 MHz; two readings
 of one code more than one count apart (readings within one count are
 averaged); a line of the wrong sense; a verify count missing, or a reading at
 a code the procedure does not ask for; a verified error above the bound.
@@ -53,13 +54,13 @@ import sys
 
 from . import CODE_MAX, CODE_MIN, F_TARGET_HZ, trimline
 
-HEADER = "code,count,window,ref_hz,overflow"
+HEADER = "code,count,window,ref_hz,overflow,stalled"
 LINE_CODES = (40, 104)
 COUNT_MAX = 65535  # the 16-bit counter saturates here
 F_PLAUSIBLE_HZ = (4.0e6, 16.0e6)
 MAX_STEP_PCT = 1.0  # specification: no step exceeds 1%
 
-Reading = collections.namedtuple("Reading", "code count window ref_hz overflow where")
+Reading = collections.namedtuple("Reading", "code count window ref_hz overflow stalled where")
 Setup = collections.namedtuple("Setup", "window ref_hz")
 Plan = collections.namedtuple("Plan", "solved codes")
 Decision = collections.namedtuple("Decision", "solved code freq_hz error_pct bound_pct")
@@ -78,10 +79,10 @@ def _int(text, what, where):
 
 
 def _reading(fields, where):
-    if len(fields) != 5:
-        raise Refusal(f"{where}: {len(fields)} fields, expected 5 ({HEADER})")
-    code_s, count_s, window_s, ref_s, overflow_s = (f.strip() for f in fields)
-    if any(f == "" for f in (code_s, count_s, window_s, ref_s, overflow_s)):
+    if len(fields) != 6:
+        raise Refusal(f"{where}: {len(fields)} fields, expected 6 ({HEADER})")
+    code_s, count_s, window_s, ref_s, overflow_s, stalled_s = (f.strip() for f in fields)
+    if any(f == "" for f in (code_s, count_s, window_s, ref_s, overflow_s, stalled_s)):
         raise Refusal(f"{where}: an empty field (missing reading)")
     code = _int(code_s, "code", where)
     count = _int(count_s, "count", where)
@@ -92,13 +93,15 @@ def _reading(fields, where):
         raise Refusal(f"{where}: ref_hz {ref_s!r} is not a number") from None
     if overflow_s not in ("0", "1"):
         raise Refusal(f"{where}: overflow flag {overflow_s!r} is not 0 or 1")
+    if stalled_s not in ("0", "1"):
+        raise Refusal(f"{where}: stalled flag {stalled_s!r} is not 0 or 1")
     if window <= 0:
         raise Refusal(f"{where}: window {window} is not a positive number of cycles")
     if not (math.isfinite(ref_hz) and ref_hz > 0):
         raise Refusal(f"{where}: ref_hz {ref_s} is not a positive frequency")
     if count > COUNT_MAX:
         raise Refusal(f"{where}: count {count} does not fit the 16-bit counter")
-    return Reading(code, count, window, ref_hz, overflow_s == "1", where)
+    return Reading(code, count, window, ref_hz, overflow_s == "1", stalled_s == "1", where)
 
 
 def parse(text, name="counter file"):
@@ -135,6 +138,9 @@ def check(r, setup):
         raise Refusal(f"{r.where}: code {r.code} is outside {CODE_MIN}..{CODE_MAX}")
     if r.count < 0:
         raise Refusal(f"{r.where}: negative count {r.count}")
+    if r.stalled:
+        raise Refusal(f"{r.where}: stalled count at code {r.code} (the counter's clock "
+                      "stopped: EN low or a dead CLK), a missing count")
     if r.overflow or r.count == COUNT_MAX:
         raise Refusal(f"{r.where}: saturated count at code {r.code} "
                       f"(count {r.count}, overflow {int(r.overflow)})")

@@ -90,10 +90,10 @@ class Bench:
 
 def counter_reading(code, freq_hz):
     """The counter file's line for a clock of freq_hz: whole cycles in the
-    window, saturating at 65535 with the overflow flag."""
+    window, saturating at 65535 with the overflow flag; never stalled."""
     n = math.floor(freq_hz * COUNT_WINDOW / COUNT_REF_HZ)
     return (f"{code},{min(n, procedure.COUNT_MAX)},{COUNT_WINDOW},{COUNT_REF_HZ:g},"
-            f"{int(n > procedure.COUNT_MAX)}")
+            f"{int(n > procedure.COUNT_MAX)},0")
 
 
 def trim(bench, counts_path):
