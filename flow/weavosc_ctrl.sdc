@@ -28,7 +28,7 @@ set_load 0.01 [all_outputs]
 # the tester drives start and n_ref from ref_clk and reads the results on it;
 # 30% of the period outside, down to no delay at all for hold
 set ref_in [get_ports {start n_ref[*]}]
-set ref_out [get_ports {count[*] overflow done}]
+set ref_out [get_ports {count[*] overflow done stalled}]
 set_input_delay -clock ref_clk -max 15 $ref_in
 set_input_delay -clock ref_clk -min 0 $ref_in
 set_output_delay -clock ref_clk -max 15 $ref_out
@@ -36,5 +36,8 @@ set_output_delay -clock ref_clk -min 0 $ref_out
 set_output_delay -clock clk -max 15 [get_ports clk_ready]
 set_output_delay -clock clk -min 0 [get_ports clk_ready]
 
-# rst_n asserts asynchronously and is released through two flops in each domain
+# rst_n asserts asynchronously and is released through two flops in each domain;
+# en (the macro's EN) does the same in the clk domain, and in the ref_clk domain it
+# sets en_low at once, which two flops clear
 set_false_path -from [get_ports rst_n]
+set_false_path -from [get_ports en]

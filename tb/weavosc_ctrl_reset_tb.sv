@@ -1,7 +1,8 @@
 // weavosc_ctrl_reset_tb: reset test of the control logic around the model, in Icarus
 // From the first assertion of rst_n on, every output is checked for X or Z at
 // both edges of CLK and ref_clk: in reset, through the release, clk_ready, a
-// count, a second reset in the middle of a count and its release.
+// count, a second reset in the middle of a count and its release, then EN low
+// in the middle of a count (a stalled count) and EN's rise.
 // Prints x_outputs = N (unknown outputs seen) and failures = N (wrong values in reset).
 `timescale 1ns/1ps
 module weavosc_ctrl_reset_tb;
@@ -10,18 +11,18 @@ module weavosc_ctrl_reset_tb;
 
     real        vdd = 1.2;
     logic [6:0] trim = 7'd64;
-    logic       clk, ref_clk = 1'b0, rst_n = 1'b1, start = 1'b0;
+    logic       clk, ref_clk = 1'b0, rst_n = 1'b1, start = 1'b0, en = 1'b1;
     logic [15:0] n_ref = 16'(N_WIN);
-    logic        clk_ready, overflow, done;
+    logic        clk_ready, overflow, done, stalled;
     logic [15:0] count;
     bit          armed = 1'b0;
     int          x_outputs = 0, failures = 0, samples = 0;
 
-    weavosc u_osc (.VDD(vdd), .TRIM(trim), .CLK(clk));
+    weavosc u_osc (.VDD(vdd), .TRIM(trim), .EN(en), .CLK(clk));
 
-    weavosc_ctrl dut (.clk(clk), .rst_n(rst_n), .ref_clk(ref_clk), .start(start),
+    weavosc_ctrl dut (.clk(clk), .rst_n(rst_n), .en(en), .ref_clk(ref_clk), .start(start),
                       .n_ref(n_ref), .clk_ready(clk_ready), .count(count),
-                      .overflow(overflow), .done(done));
+                      .overflow(overflow), .done(done), .stalled(stalled));
 
     always #(0.5e9 / F_REF_HZ) ref_clk = ~ref_clk;
 
@@ -31,12 +32,13 @@ module weavosc_ctrl_reset_tb;
         if (!armed) return;
         samples++;
         bad = int'($isunknown(clk_ready)) + int'($isunknown(count))
-            + int'($isunknown(overflow)) + int'($isunknown(done));
+            + int'($isunknown(overflow)) + int'($isunknown(done)) + int'($isunknown(stalled));
         if (bad != 0 && x_outputs < 20)
-            $display("X %0t (%s): clk_ready %b count %b overflow %b done %b",
-                     $realtime, where, clk_ready, count, overflow, done);
+            $display("X %0t (%s): clk_ready %b count %b overflow %b done %b stalled %b",
+                     $realtime, where, clk_ready, count, overflow, done, stalled);
         x_outputs += bad;
-        if (!rst_n && (clk_ready !== 1'b0 || count !== 16'd0 || overflow !== 1'b0 || done !== 1'b0)) begin
+        if (!rst_n && (clk_ready !== 1'b0 || count !== 16'd0 || overflow !== 1'b0 || done !== 1'b0
+                       || stalled !== 1'b0)) begin
             failures++;
             if (failures <= 20)
                 $display("FAIL %0t (%s): in reset clk_ready %b count %h overflow %b done %b",
@@ -104,6 +106,29 @@ module weavosc_ctrl_reset_tb;
         if (!done) begin
             failures++;
             $display("FAIL %0t: no done after the count that follows the second reset", $realtime);
+        end
+        // EN low in the middle of a count: clk_ready falls at once, the count ends stalled
+        @(negedge ref_clk) start = 1'b1;
+        repeat (N_WIN / 2) @(negedge ref_clk);
+        start = 1'b0;
+        #3 en = 1'b0;
+        #1 sample("EN low in a count");
+        if (clk_ready !== 1'b0) begin
+            failures++;
+            $display("FAIL %0t: clk_ready %b just after EN fell", $realtime, clk_ready);
+        end
+        count_once(N_WIN + 160);
+        if (!done || !stalled) begin
+            failures++;
+            $display("FAIL %0t: the count with EN low ended done %b stalled %b", $realtime, done, stalled);
+        end
+        #5 en = 1'b1;
+        sample("EN high");
+        ready_wait();
+        count_once(N_WIN + 64);
+        if (!done || stalled) begin
+            failures++;
+            $display("FAIL %0t: the count after EN's rise ended done %b stalled %b", $realtime, done, stalled);
         end
         repeat (8) @(posedge ref_clk);
         $display("samples = %0d", samples);

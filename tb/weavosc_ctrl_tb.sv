@@ -1,6 +1,10 @@
 // weavosc_ctrl_tb: the control logic around the real-number model, in Icarus
 // clk_ready on the 64th CLK edge; counts at codes 0, 64, 127 within one count
-// of n_ref * freq_hz / f_ref; saturation and overflow; done; zero window.
+// of n_ref * freq_hz / f_ref; saturation and overflow; done; zero window;
+// EN (release 0.5): clk_ready cleared at once by EN low and set again on the
+// 64th CLK edge after EN's rise; a count with EN falling in its window, and one
+// started with EN low (no clock), end done and stalled; a count after EN's rise
+// is whole again.
 // Prints each check that fails, then failures = N.
 `timescale 1ns/1ps
 module weavosc_ctrl_tb;
@@ -12,17 +16,17 @@ module weavosc_ctrl_tb;
 
     real        vdd = 1.2;
     logic [6:0] trim = 7'd64;
-    logic       clk, ref_clk = 1'b0, rst_n = 1'b1, start = 1'b0;
+    logic       clk, ref_clk = 1'b0, rst_n = 1'b1, start = 1'b0, en = 1'b1;
     logic [15:0] n_ref = 16'd0;
-    logic        clk_ready, overflow, done;
+    logic        clk_ready, overflow, done, stalled;
     logic [15:0] count;
     int          failures = 0;
 
-    weavosc u_osc (.VDD(vdd), .TRIM(trim), .CLK(clk));
+    weavosc u_osc (.VDD(vdd), .TRIM(trim), .EN(en), .CLK(clk));
 
-    weavosc_ctrl dut (.clk(clk), .rst_n(rst_n), .ref_clk(ref_clk), .start(start),
+    weavosc_ctrl dut (.clk(clk), .rst_n(rst_n), .en(en), .ref_clk(ref_clk), .start(start),
                       .n_ref(n_ref), .clk_ready(clk_ready), .count(count),
-                      .overflow(overflow), .done(done));
+                      .overflow(overflow), .done(done), .stalled(stalled));
 
     always #(0.5e9 / F_REF_HZ) ref_clk = ~ref_clk;
 
@@ -45,7 +49,7 @@ module weavosc_ctrl_tb;
         if (done && n != 0) fail($sformatf("done not cleared by start (n_ref %0d)", n));
         start = 1'b0;
         k = 2;
-        while (!done && k < n + 64) begin
+        while (!done && k < n + 160) begin
             @(negedge ref_clk);
             k++;
         end
@@ -131,6 +135,36 @@ module weavosc_ctrl_tb;
         if (c != 0 || ovf) fail($sformatf("zero window: count %0d, overflow %0b", c, ovf));
 
         if (!clk_ready) fail("clk_ready fell without a reset");
+        if (stalled) fail("a count with EN high ended stalled");
+
+        // EN low: clk_ready falls at once; a count with EN falling in its window stalls
+        trim = 7'd64;
+        repeat (SETTLE) @(negedge ref_clk);
+        fork
+            measure(N_SHORT, c, ovf, f_lo, f_hi);
+            begin
+                repeat (N_SHORT / 2) @(negedge ref_clk);
+                #3 en = 1'b0;
+                #1 if (clk_ready) fail("clk_ready high just after EN fell");
+            end
+        join
+        if (!stalled || c != 0) fail($sformatf("count with EN falling in it: stalled %0b count %0d", stalled, c));
+        // a count started with EN low: no clock
+        measure(N_SHORT, c, ovf, f_lo, f_hi);
+        if (!stalled) fail("count with EN low throughout not stalled");
+        // EN high: the model starts after its start delay; clk_ready on the 64th edge
+        @(negedge ref_clk) en = 1'b1;
+        for (int i = 1; i <= READY + 2; i++) begin
+            @(posedge clk);
+            #1;
+            if (i < READY && clk_ready) fail($sformatf("clk_ready high after CLK edge %0d from EN's rise", i));
+            if (i >= READY && !clk_ready) fail($sformatf("clk_ready low after CLK edge %0d from EN's rise", i));
+        end
+        measure(N_SHORT, c, ovf, f_lo, f_hi);
+        $display("count_after_en = %0d", c);
+        if (stalled) fail("the count after EN's rise ended stalled");
+        if (c < N_SHORT * f_lo / F_REF_HZ - 1.0 || c > N_SHORT * f_hi / F_REF_HZ + 1.0)
+            fail($sformatf("count after EN's rise: %0d", c));
         $display("failures = %0d", failures);
         $finish;
     end

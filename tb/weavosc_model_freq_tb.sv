@@ -4,25 +4,26 @@
 `timescale 1ns / 1fs
 
 module weavosc_model_freq_tb #(
-    parameter real I_CH    = 3.98204e-06,
-    parameter real I_TH    = 3.98193e-06,
-    parameter real R_FIX   = 39146.6,
+    parameter real I_CH    = 3.98134e-06,
+    parameter real I_TH    = 3.98124e-06,
+    parameter real R_FIX   = 39146.7,
     parameter real R_SEG0  = 195.9,
     parameter real R_SEG1  = 405.1,
     parameter real R_SEG2  = 825.2,
-    parameter real R_SEG3  = 1665.9,
-    parameter real R_SEG4  = 3341.3,
-    parameter real R_SEG5  = 6690.4,
-    parameter real R_SEG6  = 13407.4,
-    parameter real VTH_LO  = 0.15588,
-    parameter real VTH_MID = 0.20814,
-    parameter real VTH_HI  = 0.26152,
-    parameter real C_LO    = 1.05965e-12,
-    parameter real C_MID   = 1.05094e-12,
-    parameter real C_HI    = 1.04573e-12,
-    parameter real TD_LO   = 9.0154e-09,
-    parameter real TD_MID  = 9.1249e-09,
-    parameter real TD_HI   = 9.2185e-09,
+    parameter real R_SEG3  = 1665.7,
+    parameter real R_SEG4  = 3341.2,
+    parameter real R_SEG5  = 6690.7,
+    parameter real R_SEG6  = 13407.6,
+    parameter real VTH_LO  = 0.15585,
+    parameter real VTH_MID = 0.20810,
+    parameter real VTH_HI  = 0.26148,
+    parameter real C_LO    = 1.06006e-12,
+    parameter real C_MID   = 1.05127e-12,
+    parameter real C_HI    = 1.04598e-12,
+    parameter real TD_LO   = 9.047e-09,
+    parameter real TD_MID  = 9.1496e-09,
+    parameter real TD_HI   = 9.2449e-09,
+    parameter real T_START = 1.23e-06,
     parameter real VDD_V   = 1.2
 );
   localparam int PERIODS = 16;
@@ -39,8 +40,8 @@ module weavosc_model_freq_tb #(
       .R_SEG4(R_SEG4), .R_SEG5(R_SEG5), .R_SEG6(R_SEG6),
       .VTH_LO(VTH_LO), .VTH_MID(VTH_MID), .VTH_HI(VTH_HI),
       .C_LO(C_LO), .C_MID(C_MID), .C_HI(C_HI),
-      .TD_LO(TD_LO), .TD_MID(TD_MID), .TD_HI(TD_HI)
-  ) u_osc (.VDD(vdd), .TRIM(trim), .CLK(clk));
+      .TD_LO(TD_LO), .TD_MID(TD_MID), .TD_HI(TD_HI), .T_START(T_START)
+  ) u_osc (.VDD(vdd), .TRIM(trim), .EN(1'b1), .CLK(clk));
 
   initial begin
     if (!$value$plusargs("codes=%d", n)) $fatal(1, "no +codes=N");
