@@ -5,7 +5,7 @@ One row for each finding of the design review of the plan (DR-1 to DR-12,
 before release 0.1; DR-13 to DR-18, after it; DR-19 to DR-24 after release
 0.3, with DR-27 and DR-29 from the review of the plan for release 0.4) and
 for the second-review case of issue 4. DR-25, DR-26 and DR-28 concern the
-power-down of release 0.5 and are not built yet. Severity is this project's ranking of the failing case had it
+power-down of release 0.5. Severity is this project's ranking of the failing case had it
 shipped: high (a binding row or a die fails), medium (a margin or a check that
 would let a fault through), low (measured and found harmless). Rows, benches
 and faults are those of ``signoff/weavosc.toml`` and the drawn cells'
@@ -141,11 +141,26 @@ README's results table, which names its run, and in ``signoff/pending``.
      - low
      - the verified error compared with the bound in whole counts, exactly (fractions); a tie is accepted
      - tests/test_trim.py: exact ties on each side at 1000 and 3000 cycles of 1 MHz accepted, one count beyond refused (tests/cases/counter/tie_*.csv)
+   * - DR-25
+     - a start from the off state gave runt pulses, and the latch's asymmetry did not decide the first half period
+     - high
+     - weavosc_en holds the DR-7 state (HOLD forces both comparators' outputs high: both resets closed, CLK low) from EN's rise, and from a supply ramp, until its timer (a bank-gate copy into a 10.7u MIM, so it waits for the reference) passes its detector; then both comparators are released together (design notes 73)
+     - enable (rows enable_first_edge, enable_start_pulse, enable_settle_5us) and offcur (offcur_first_edge, offcur_start_pulse, offcur_settle_5us) at every corner; startup's row startup_min_pulse at both ramps
+   * - DR-26
+     - the stop could not be timed to CLK with EN wired raw into the bias cells
+     - high
+     - weavosc_en, a seventh listed leaf and the only cell that takes EN: a master-slave latch samples EN at CLK's rise, HOLD from the next fall, PD (the biases off) only after HOLD; EN's rise clears PD at once
+     - enable at eight phases of EN's fall at tt and two at slow and fast (rows enable_stop_pulse, enable_stop_periods); lockup with weavosc_en forced stopped (S high, timer empty) and lockup_mid with its latch nodes at mid-rail; lockup_en (50 ns EN pulses); fault en_wired_to_bias (design notes 76)
    * - DR-27
      - the top's wire loads would be counted twice and would break LVS
      - high
      - weavosc/wireloads.py writes spice/weavosc_wires.spice: each inter-block net's capacitance in the top's flat extraction less the leaves' own, coupling kept, in a subcircuit weavosc_loads that the decks include; spice/weavosc.spice stays devices only
      - signoff/weavosc_top.toml's rebuilt check (the committed file against a fresh build), its LVS, and its row macro_duty on the whole extraction; tests/test_wireloads.py
+   * - DR-28
+     - with EN low the start-up fired and fought the power-down
+     - high
+     - EN low holds X and XN low, cuts MS1 and MS5 with series switches (MS1S, MS5S) and holds VGN low and VGP and the bank's gate line at VDD; at EN's rise X starts from 0 V
+     - offcur at every corner (rows offcur_tt, offcur_all); enable's start at slow (enable_first_edge); fault ref_startup_switches_left_out (design notes 75)
    * - DR-29
      - the cost remainder assumed release 0.3's base, which extraction raises
      - medium

@@ -1,9 +1,9 @@
 # weavosc datasheet
 
-Trimmed 8 MHz relaxation oscillator, hard macro for IHP SG13G2, release 0.4.
+Trimmed 8 MHz relaxation oscillator, hard macro for IHP SG13G2, release 0.5.
 
-weavosc is an always-on boot and fallback clock for a processor or
-accelerator die. It runs from the 1.2 V core supply and holds 8 MHz within
+weavosc is a boot and fallback clock for a processor or accelerator die,
+always on or parked by its enable input EN. It runs from the 1.2 V core supply and holds 8 MHz within
 3% from -20 to 105 C and 1.08 to 1.32 V after one production trim at 27 C and
 1.2 V. A 7-bit trim code on pins sets the frequency; the companion control
 logic `weavosc_ctrl` counts the clock against a reference so that a tester
@@ -59,13 +59,12 @@ the half period is linear in the code and two counts fix the trim.
 | VSS | supply | Metal1 | left | ground; also the substrate tie ring around the macro |
 | TRIM0..TRIM6 | input | Metal2 | bottom, TRIM0 leftmost | trim code, static CMOS levels; TRIM6 is the MSB; a higher code gives a higher frequency; 64 is the reset code |
 | CLK | output | Metal3 | right | clock, rail to rail, 45 to 55% duty cycle, up to 50 fF of load |
-
-The macro is always on; it has no enable and no power-down.
+| EN | input | Metal3 | top | enable, static CMOS levels: high runs the clock, low stops it (timed to CLK, no short pulse) and powers the macro down; it draws no current at a static level and needs no particular edge rate; tie it to VDD for an always-on clock |
 
 ## Macro
 
 The hard macro is the cell `weavosc`, drawn by `layout/weavosc.py` from its
-six leaf cells; its LEF abstract, `build/lef/weavosc.lef`, is written by
+seven leaf cells; its LEF abstract, `build/lef/weavosc.lef`, is written by
 `make lef` (`layout/weavosc_lef.py`): CLASS BLOCK, the pins above, and
 obstructions over the whole macro on Metal1 to TopMetal1. The macro uses
 metal up to TopMetal1 (the timing and filter capacitors' top plates);
@@ -162,51 +161,85 @@ crosses are the transistor counts at codes 0, 64 and 127 of the same runs.
 
 ## Start-up
 
-The clock starts from a supply ramp with no reset or enable: the reference's
-start-up circuit injects current until the core conducts and lets go at once.
-The plot shows each period's frequency from a 10 us ramp at each corner, code
-64 (periods timed at half the final supply). The rows above bound the start
-for 1 us and 10 us ramps: the threshold's peak through the start, every
-period from 2 us after the ramp, and the clock 5 us after it. The clock is
-usable for counting after the control logic's clock-ready flag (64 CLK
-cycles after reset).
+With EN tied high the clock starts from a supply ramp with no reset: the
+reference's start-up circuit injects current until the core conducts and
+lets go at once, and weavosc_en holds CLK low with both timing capacitors
+reset until its timer, charged by a copy of the reference current, has run
+(the same hold as after EN's rise, below), so the first pulses are whole.
+The plot shows each period's frequency from a 10 us ramp at each corner,
+code 64 (periods timed at half the final supply). The rows above bound the
+start for 1 us and 10 us ramps: the threshold's peak through the start, the
+shortest pulse, every period from 2 us after the ramp, and the clock 5 us
+after it. The clock is usable for counting after the control logic's
+clock-ready flag (64 CLK cycles after reset or after EN's rise).
 
 ![start-up from a supply ramp](plots/startup.png)
+
+## Power-down (EN)
+
+EN low powers the macro down; EN high runs it. EN is asynchronous to CLK:
+
+- the stop: a CLK rise that finds EN low (and EN still low at the next
+  fall) ends the clock at that fall. The high phase ends as usual; from the
+  fall both comparators' outputs are held high, which closes both timing
+  capacitors' resets and holds CLK low, and only then do the biases go off.
+  CLK therefore stays low from at most about one and a half periods after
+  EN's fall, with no pulse shorter than the others; an EN low pulse that
+  ends before the fall is ignored;
+- off: the reference core, the mirror bank and both comparators are off
+  (the bank's gate line and the reference's PMOS gates at VDD, its NMOS gates
+  and the start-up's nodes at VSS, the start-up's pull-ups cut), both timing
+  capacitors are discharged and CLK is low; the supply current is that of the
+  table above;
+- the start: EN's rise turns the biases on at once; CLK stays low with both
+  capacitors reset until the reference is up and the timer in weavosc_en has
+  run, then both comparators are released together and CLK starts with a
+  whole high phase. The time from EN's rise to the first edge is in the table
+  above; V_TH is then within about 2% (3% at fast) of its final value, what
+  remains of the reference's own settling;
+- EN held low through a supply ramp keeps the macro off; EN pulses of 50 ns,
+  low while running or high while off, leave it running or off.
+
+The plot shows EN, CLK and V_TH at tt, code 64, through a stop and then a
+start from the off state that the stop left (the enable bench's start run).
+
+![EN through a stop and a start](plots/enable.png)
 
 ## Production trim
 
 Trim once per die at 27 C and 1.2 V with the control logic's frequency
 counter and `python3 -m weavosc.trim` (weavosc/trim.py):
 
-1. Reset the control logic and wait for `clk_ready`.
+1. Hold EN high, reset the control logic and wait for `clk_ready`.
 2. Apply code 40, count: drive `n_ref` (for example 4096 cycles of a 1 MHz
    reference: 32768 counts at 8 MHz, 30.5 ppm a count, 65535 at 16 MHz), raise
-   `start`, wait for `done`, read `count` and `overflow`. Do the same at code
+   `start`, wait for `done`, read `count`, `overflow` and `stalled`. Do the same at code
    104. Write each reading as a line of the counter file (the readings below
    are those of the model at its typical defaults, counted as the counter
    would):
 
-       code,count,window,ref_hz,overflow
-       40,29558,4096,1000000,0
-       104,36935,4096,1000000,0
+       code,count,window,ref_hz,overflow,stalled
+       40,29539,4096,1000000,0,0
+       104,36904,4096,1000000,0,0
 
 3. Run `python3 -m weavosc.trim FILE`. It fits the half period, which is
    linear in the code, through the two readings, solves it for 8 MHz and
    prints the codes to count next, the solved code and both its neighbours
-   (here `solved_code = 71.390` and `next = 70 71 72`, exit code 3).
+   (here `solved_code = 71.601` and `next = 71 72 73`, exit code 3).
 4. Count those codes, add the readings to the file and run it again:
 
-       70,32614,4096,1000000,0
-       71,32718,4096,1000000,0
-       72,32847,4096,1000000,0
+       71,32696,4096,1000000,0,0
+       72,32825,4096,1000000,0,0
+       73,32931,4096,1000000,0,0
 
-   It keeps the code nearest 8 MHz and prints `code = 71`, `error_pct =
-   -0.15259` and the bound `bound_pct = 0.50305` (exit code 0). Program the
+   It keeps the code nearest 8 MHz and prints `code = 72`, `error_pct =
+   0.17395` and the bound `bound_pct = 0.50305` (exit code 0). Program the
    code into the die's trim store.
 
 The command refuses, with exit code 1, its reason on stderr and no code:
 a missing, non-integer, negative or saturated count (65535 or the overflow
-flag); a frequency outside the plausible 4 to 16 MHz; two readings of one
+flag); a stalled count (the stalled flag: the clock stopped during the count,
+a missing count); a frequency outside the plausible 4 to 16 MHz; two readings of one
 code more than one count apart; a code outside 0..127; a file with mixed
 windows or reference frequencies or a garbled line; and a verified error
 above 0.5% (half the largest permitted step) plus the counter's resolution,
@@ -225,25 +258,35 @@ flops in each domain.
 |---|---|---|
 | clk | input | the macro's CLK |
 | rst_n | input | asynchronous reset, active low |
+| en | input | the macro's EN, asynchronous: low clears clk_ready at once and marks a count in progress stalled |
 | ref_clk | input | tester or SoC reference clock |
 | start | input | ref_clk domain: a rising level starts one count; ignored during a count |
 | n_ref[15:0] | input | window in ref_clk cycles (0 gives done with a count of 0) |
-| clk_ready | output | high from the 64th CLK rising edge after rst_n rises |
+| clk_ready | output | high from the 64th CLK rising edge after rst_n rises, and after en rises |
 | count[15:0] | output | CLK rising edges in the window, saturating at 65535 |
 | overflow | output | the count saturated |
-| done | output | count and overflow are valid; cleared by the next start |
+| done | output | count and overflow are valid, or the count stalled; cleared by the next start |
+| stalled | output | with done: the clock stopped during the count (en low at any time from its start, or no CLK within 64 ref_clk cycles after the window); count is 0 |
 
 The window crosses to the CLK domain as one level through two flops, and the
 count crosses back only after the CLK side has stopped, so the count is the
-number of CLK edges in a window of n_ref / f_ref to one count. With no CLK,
-done stays low, which the trim procedure refuses as a missing count. The
+number of CLK edges in a window of n_ref / f_ref to one count. A count
+whose clock stops (en low, or a dead or too slow CLK: below about 2 f_ref /
+64) ends with done and stalled instead of hanging until reset, and the trim
+procedure refuses a stalled reading as a missing count. Start a count only
+while clk_ready is high: CLK starts only after the macro's start delay. The
 logic is placed and routed alone through the kit's OpenROAD flow
 (`make flow`); its layout is below.
 
 ## Integration
 
 - **Supply.** Connect VDD to the always-on core supply. Supply current is at
-  most 100 uA at typical (the table gives each corner).
+  most 100 uA at typical (the table gives each corner), and that of the off
+  row with EN low.
+- **Enable.** Drive EN from static logic on the core supply, or tie it to
+  VDD. Any EN edge is safe: the stop and the start are timed inside the
+  macro. Wait for the control logic's clk_ready (64 CLK cycles after EN's
+  rise) before relying on the clock's frequency.
 - **Trim pins.** Drive TRIM0..TRIM6 from static logic (fuses or a trim
   register) at the core supply. A code changed while the clock runs takes
   effect within 2 us to 1% (the code-change row above). The code-change
@@ -254,11 +297,14 @@ logic is placed and routed alone through the kit's OpenROAD flow
 - **Load.** CLK drives up to 50 fF; buffer it close to the macro for a larger
   clock tree.
 - **Model.** model/weavosc.sv is `weavosc #(parameters) u (.VDD(real),
-  .TRIM(logic [6:0]), .CLK(logic))` with `timescale 1ns / 1fs. Its defaults
-  are the typical corner; the parameters of a corner are printed by the model
-  bench (`model_params.txt` in its run folder). CLK stops low while VDD is
-  below 0.9 V or TRIM is unknown; a new code takes effect at the next half
-  period. The model's frequency is within 1% of the transistors' at each
+  .TRIM(logic [6:0]), .EN(logic), .CLK(logic))` with `timescale 1ns / 1fs.
+  Its defaults are the typical corner; the parameters of a corner are printed
+  by the model bench (`model_params.txt` in its run folder). CLK stops low
+  while VDD is below 0.9 V or TRIM is unknown; a new code takes effect at the
+  next half period. A CLK rise that finds EN low, with EN still low at the
+  fall, ends the clock at that fall; EN high (with VDD up) starts it with a
+  rise T_START after EN's or VDD's rise (1.23 us, the enable bench's first
+  edge at tt; other corners in the table above). The model's frequency is within 1% of the transistors' at each
   corner (the row "model frequency against transistors" above); it runs
   0.3 to 0.5% fast because it does not model the comparators' kick on the
   threshold node (design notes 49). It models neither jitter nor start-up
@@ -267,12 +313,12 @@ logic is placed and routed alone through the kit's OpenROAD flow
   KLayout deck flags its whole-die density and fill rules, which the die
   that places it must meet with its own fill (design notes 54).
 - **Placement.** Place the macro by its LEF (`make lef`); keep other
-  signals off Metal1 to TopMetal1 over it. A second, hot trim point and a
-  power-down mode are later work.
+  signals off Metal1 to TopMetal1 over it. A second, hot trim point is later
+  work.
 
 ## Layout
 
-The macro's six leaf cells, each a klayout.db script (`make layout`), DRC
+The macro's seven leaf cells, each a klayout.db script (`make layout`), DRC
 and LVS clean in their sign-off configurations, and the control logic after
 the OpenROAD flow:
 
@@ -282,4 +328,5 @@ the OpenROAD flow:
 ![weavosc_timing](plots/layout_weavosc_timing.png)
 ![weavosc_comp](plots/layout_weavosc_comp.png)
 ![weavosc_latch](plots/layout_weavosc_latch.png)
+![weavosc_en](plots/layout_weavosc_en.png)
 ![weavosc_ctrl](plots/layout_weavosc_ctrl.png)

@@ -1451,3 +1451,100 @@ configurations, the top's (its whole DRC, LVS, LEF and extraction, and one
 13 s count on the whole extraction) and the timing cell's fault add about 1
 core-minute; the osc bench costs less since it counts from the oscillating
 state (DR-20).
+
+## Release 0.5: power-down (EN)
+
+weavosc_en (spice/weavosc_en.spice) is the seventh leaf and the only cell
+that takes EN (DR-26). A master-slave latch clocked by CLK samples EN at
+CLK's rise; HOLD = not DONE or (F1 and not CLK) forces both comparators'
+outputs high from the next fall (the DR-7 state: both resets closed, CLK
+low); PD = HOLD and not EN then turns the biases off. EN's rise clears PD at
+once; HOLD stays until the timer node T, charged by a bank-gate copy
+(0.6u/4u PMOS) into a MIM, passes a detector skewed towards VDD - |V_TP|,
+so the hold waits for the reference and the bank's gate line (DR-25). The
+switches elsewhere: weavosc_ref_core holds VGN, X and XN low and VGP and the
+bank's gate line IREF at VDD, and cuts MS1 and MS5 with series switches
+(DR-28); each comparator gains a 0.3u NMOS that pulls its second stage low
+on HOLD (its output high). The bank, the timing cell, the rtrim cell and
+the latch are unchanged: the gate-line clamp turns the bank and both
+comparators off, and the DR-7 state discharges both timing capacitors.
+The cells were drawn by helpers (weavosc_en new, weavosc_ref_core and
+weavosc_comp redrawn); the top was redrawn with weavosc_en above the timing
+cell and the EN pin on the top edge. Runs are `signoff sim` or `signoff run`
+of the configuration named, on this release's machine (8 cores), at the
+work tree of the note; scratch copies are named.
+
+### What failed on the way
+
+72. **The stop latch flipped inside one simulator step.** The first
+    schematic run of the enable deck (a scratch copy, `signoff sim ... entest
+    --schematic`, tt) stopped CLK a period late: at the CLK fall that should
+    have stopped it, the master and slave nodes M and S fell together within
+    one 1.3 ns step, with no device driving them. With a 0.2 ns largest step
+    the same deck stopped on time. Cause: a latch node of a few fF changes
+    its charge by less than the step control's floor (chgtol, 10 fC), so a
+    Newton solution on the other side of the bistable is accepted. Fix:
+    2u/2u NMOS gate caps (about 50 fF) on M and S, which cost about 1 ns a
+    transition; every later run at the benches' 1 ns step stopped on time.
+73. **The first edge at slow (DR-25), three sizes of the timer.** The hold is
+    C_T V_trip / I, I a copy of I_REF: I_REF is 1.43 uA at slow and 3.31 uA at
+    fast, so with the detector tripping near VDD - |V_TP| (0.53 V at slow, about
+    0.9 V at fast) the timer runs 2.2 times longer at slow than at fast.
+    Attempts, `signoff sim signoff/weavosc.toml enable --corner slow`: 15u
+    x 15u MIM, 1.97 us to the first edge on the schematic; 13u, 2.13 us
+    extracted (the row's limit is 2 us); 11.3u, 1.91 us; 10.7u, 1.84 us, kept
+    (tt 1.23 us, fast 0.86 us; en_hold of signoff/weavosc_en.toml, the timer
+    alone with the bank at 2 uA, 0.47 to 0.65 us). About 0.5 us of each start
+    is the reference coming up and the bank's gate line falling from VDD at
+    I_REF. At release V_TH is within -1.9% (tt), -1.6% (slow) and +3.2% (fast)
+    of its final value (enable_start_wave.txt of the same runs): what remains
+    is the reference's own settling, not R_T C_F, and the first periods are
+    within 2 to 3% with pulses of 49% of the period and more.
+74. **The start from a slow ramp read a 36% pulse at fast.** startup at fast,
+    10 us ramp (schematic, scratch copy): the clock starts at VDD = 0.42 V,
+    and a fixed level of half the final supply cut its first pulse when VDD
+    passed 0.66 V. weavosc/startup.py now times min_pulse_pct at half the
+    instantaneous supply (from VDD = 0.3 V): 49.3% on the same waveform.
+75. **A first off-current fault was not caught.** With the bank's gate-line
+    clamp MQR left out (a scratch copy, `signoff sim ... offcur --corner tt`)
+    the off current was 20.7 nA: the floating gate line settles where the
+    bank hardly conducts. The planted fault is the series switches MS1S and
+    MS5S left out (tests/faults/ref_startup_switches_left_out.patch): 583 nA
+    at tt against 7.2 nA as drawn.
+76. **EN wired to the bias switches (the second fault).** With ref_core's
+    PDB on EN (tests/faults/en_wired_to_bias.patch, schematic in a scratch
+    copy, enable at tt) the bank stops mid-ramp and CLK stays high: no short
+    pulse ends, stop_periods reads 9.4, and the start from that state gives a
+    29% pulse. The fault is named by the start's shortest-pulse row; the stop's
+    shortest-pulse row reads 50% since its last high pulse never ends.
+77. **A count right after EN's rise was flagged stalled.** The Verilator
+    bench started a count a few CLK periods after en rose; en_low (set at
+    once by en low, cleared through two ref_clk flops) was still high at the
+    start. The bench now waits for clk_ready, as the RTL's header now asks
+    (`python3 -m weavosc.logicbench /tmp/lb1`).
+78. **The model hung the logic bench.** EN's rise woke the model's loop
+    before its `up` level had changed, so it waited for the next change of
+    EN, which never came. It now waits on `up` itself and reads the start
+    time after a #0.
+79. **A fault patch that applied only with fuzz.** tests/faults/
+    trim_drops_override.patch no longer applied with `git apply` since commit
+    3907984 (the trim bench's _deck gained a parameter); `patch` applied it
+    with fuzz 2. Refreshed against this tree.
+80. **Helpers' cells.** weavosc_en's first run (signoff/weavosc_en.toml):
+    DRC M1.d, Gat.b and M1.b and Magic's extraction not finished in 3
+    minutes; the rail strips stopped 0.05 um short of the rails (a sign
+    error), the 0.16 um shared strips were under the Metal1 minimum area and
+    a 0.02 um poly notch stood under a contact; a Magic time-out on a small
+    leaf with open rails is worth remembering. weavosc_ref_core's first cut
+    put new Metal2 tracks beside XN and X: their wiring went from 32.5 to
+    51.4 fF and 30.8 to 38.6 fF (XN's charge time sets the slow start,
+    DR-19); the clamps now drop on Metal1 onto the gate metal below them (XN
+    +1.1 fF, X +0.6 fF). weavosc_comp: XMH beside XM5 on one Metal1 bridge;
+    the delay rose 0.04 ns at each corner (9.56, 9.71, 9.12 ns at tt, slow,
+    fast). While HOLD is high with the bias on, each comparator draws 8.2 to
+    8.5 uA (MP5 and MP6 into XMH), about 8 uA more for the hold's length.
+81. **The top's first HOLD route crossed the timing cell.** B's HOLD trunk
+    mirrored A's and ran over the timing cell on Metal4 (DRC M4.b at
+    159.75, 92.77 in `signoff run signoff/weavosc_top.toml --only drawn`).
+    It now runs up the macro's right edge beside CLK's; HOLD moves only at a
+    stop or a start, so its two halves need not match.
