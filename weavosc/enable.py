@@ -20,7 +20,9 @@ which every period is within 1%.
 
 import numpy as np
 
-FINAL_PERIODS = 8
+from . import startup
+from .startup import FINAL_PERIODS
+
 SETTLE_FROM_S = 5e-6
 
 
@@ -80,20 +82,12 @@ def start_figures(t, clk, en, level):
     if len(rises) < FINAL_PERIODS + 3:
         raise EnableError(f"only {len(rises)} CLK rises after EN's rise")
     first = min(rises[0], falls[0]) if len(falls) else rises[0]
-    f_final = FINAL_PERIODS / (rises[-1] - rises[-1 - FINAL_PERIODS])
+    f_final, err = startup.period_errors(rises)
     widths = [b - a for a, b, _ in pulses(rises, falls)]
-    err = np.abs(1.0 / np.diff(rises) / f_final - 1.0) * 100.0
-    starts = rises[:-1]
-    late = starts >= t_on + SETTLE_FROM_S
+    late = rises[:-1] >= t_on + SETTLE_FROM_S
     if not late.any():
         raise EnableError(f"no whole period from {SETTLE_FROM_S * 1e6:g} us after EN's rise")
-    bad = np.nonzero(err > 1.0)[0]
-    if not len(bad):
-        settle_at = starts[0]
-    elif bad[-1] + 1 < len(starts):
-        settle_at = starts[bad[-1] + 1]
-    else:
-        settle_at = rises[-1]
+    settle_at = startup.settled_at(rises, err)
     return {"first_edge_us": 1e6 * (first - t_on),
             "start_min_pulse_pct": 100 * min(widths) * f_final,
             "settle5_error_pct": err[late].max(),

@@ -38,6 +38,22 @@ def falling_edges(t, v, level):
     return rising_edges(t, -v, -level)
 
 
+def period_errors(edges):
+    """(the final frequency, that of the last FINAL_PERIODS whole periods; each
+    period's error against it in %) of rising edges `edges`."""
+    f_final = FINAL_PERIODS / (edges[-1] - edges[-1 - FINAL_PERIODS])
+    return f_final, np.abs(1.0 / np.diff(edges) / f_final - 1.0) * 100.0
+
+
+def settled_at(edges, err):
+    """The start of the first period from which every period is within 1%; the
+    last edge when the run ends outside 1%."""
+    bad = np.nonzero(err > 1.0)[0]
+    if not len(bad):
+        return edges[0]
+    return edges[bad[-1] + 1] if bad[-1] + 1 < len(edges) - 1 else edges[-1]
+
+
 def figures(wave, tramp_s):
     """{name: value} of the start from the bench's wrdata file `wave`."""
     d = np.loadtxt(wave)
@@ -45,19 +61,11 @@ def figures(wave, tramp_s):
     edges = rising_edges(t, clk, 0.5 * vdd[-1])
     if len(edges) < FINAL_PERIODS + 3:
         raise ValueError(f"{wave}: only {len(edges)} clock rises")
-    f_final = FINAL_PERIODS / (edges[-1] - edges[-1 - FINAL_PERIODS])
-    err = np.abs(1.0 / np.diff(edges) / f_final - 1.0) * 100.0
-    starts = edges[:-1]
-    late = starts >= tramp_s + SETTLE_FROM_S
+    f_final, err = period_errors(edges)
+    late = edges[:-1] >= tramp_s + SETTLE_FROM_S
     if not late.any():
         raise ValueError(f"{wave}: no whole period from {SETTLE_FROM_S * 1e6:g} us after the ramp")
-    bad = np.nonzero(err > 1.0)[0]
-    if not len(bad):
-        settle_at = starts[0]
-    elif bad[-1] + 1 < len(starts):
-        settle_at = starts[bad[-1] + 1]
-    else:
-        settle_at = edges[-1]  # not within 1% by the run's end
+    settle_at = settled_at(edges, err)
     up = vdd >= VDD_EDGE_V
     rel = clk[up] - 0.5 * vdd[up]
     both = np.sort(np.concatenate([rising_edges(t[up], rel, 0.0), falling_edges(t[up], rel, 0.0)]))
