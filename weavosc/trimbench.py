@@ -16,7 +16,9 @@ exceed: the lowest a count may meet for the first line code, then 0.9 of what
 the counts made so far predict (the trim line, or the chosen code's count for
 the measurement); a count that ends too early is run again to the full
 length. Every run includes the same $SIGNOFF_HEADER (models, corner,
-seed) and $SIGNOFF_NETLIST (cells); trim runs append only `.param vdd=1.2`
+seed) and $SIGNOFF_NETLIST (cells), with weavosc_en, static while EN is high,
+as its measured loads (weavosc.enstatic; the enstatic bench bounds the
+difference); trim runs append only `.param vdd=1.2`
 and `.temp 27`, every run only the count's own .params, so all draw the same
 mismatch.
 Each run reads its own temperature and supply back from the simulation
@@ -33,7 +35,7 @@ import os
 import pathlib
 import sys
 
-from . import count, trimline
+from . import count, enstatic, trimline
 from . import trim as procedure
 from .deckbench import deck_text
 from .figures import FigureError, require
@@ -143,7 +145,8 @@ def main():
         return 2
     with open(workdir / "trim_log.txt", "w") as log:
         try:
-            bench = Bench(workdir, header, netlist, log)
+            # weavosc_en as its static loads (weavosc.enstatic, design notes 82)
+            bench = Bench(workdir, header, enstatic.static_netlist(netlist, workdir), log)
             decision, f_trim, runs = trim(bench, workdir / COUNTS_FILE)
             code = decision.code
             f_meas, t_read, v_read = bench.run(code, False, temp_c, vdd_v,
@@ -153,7 +156,7 @@ def main():
             print(f"trim bench: refused by the trim procedure: {exc}", file=sys.stderr)
             report_wrong_points(bench, log)
             return 1
-        except (SimulationError, trimline.TrimError, ValueError) as exc:
+        except (SimulationError, trimline.TrimError, ValueError, enstatic.StaticEnError, OSError) as exc:
             log.write(f"failed: {exc}\n")
             print(f"trim bench failed: {exc}", file=sys.stderr)
             return 1

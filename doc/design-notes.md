@@ -1548,3 +1548,24 @@ work tree of the note; scratch copies are named.
     159.75, 92.77 in `signoff run signoff/weavosc_top.toml --only drawn`).
     It now runs up the macro's right edge beside CLK's; HOLD moves only at a
     stop or a start, so its two halves need not match.
+82. **weavosc_en made every count half as dear again.** The first clean-clone
+    CI run of this release (commit 4aca43c, `bash .ci/run` in /work/ci13 on
+    this machine, 8 cores) passed every configuration but cost 198.5
+    core-minutes in make test, against 139.2 for release 0.4: the trim bench
+    alone rose from 103.0 to 161.7 core-minutes, the osc and settle benches
+    by the same 46 to 57%. weavosc_en's 52 devices (latches clocked at every
+    CLK edge) cost 44% of a count: one count at tt, code 64, took 11.4 s with
+    the whole cell and 7.9 s with it replaced by static loads (the run's
+    count deck by hand, frequency 7.77146 against 7.77125 MHz). With EN high
+    weavosc_en's outputs are static and its inputs only load CLK and the
+    bank's gate line, so the trim and settle benches, which judge counts
+    only, now see it as benches/en_static.spice: HOLD 2.54 kohm and PD 1.28
+    kohm to VSS, PDB 2.31 kohm to VDD, 22.4 fF on CLK (its charge per
+    swing) and 27.0 fF on VBP, measured on the extracted cell at tt by
+    benches/en_loads.sp, as the trim pins' drivers are seen by the counts
+    (note 69). The new enstatic bench runs one count a corner on both
+    netlists; its row static_en_count bounds the difference at one count of
+    the trim's counter (30 ppm): 0.0012% tt, 0.0019% slow, 0.0004% fast
+    (`signoff sim signoff/weavosc.toml enstatic --corner C`). The osc bench,
+    whose rows include the supply current, keeps the whole cell, as do the
+    start, stop, lock-up and model benches.
