@@ -22,7 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import F_TARGET_HZ  # noqa: E402
+from . import F_TARGET_HZ, startup  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
@@ -85,7 +85,9 @@ def plot_startup(run, caption, tramp="1e-05"):
         wave = run / "spec" / "startup" / f"{corner}_tramp_{tramp}" / "startup_wave.txt"
         d = np.loadtxt(wave)
         t, vdd, clk = d[:, 0], d[:, 1], d[:, 3]
-        edges = rising_edges(t, clk, 0.5 * vdd[-1])
+        # edges at half the supply of their instant, as weavosc.startup times pulses
+        up = vdd >= startup.VDD_EDGE_V
+        edges = rising_edges(t[up], clk[up] - 0.5 * vdd[up], 0.0)
         if len(edges) < 10:
             raise ValueError(f"{wave}: only {len(edges)} clock edges")
         ax1.plot(t * 1e6, vdd, color=f"C{k}", label=corner)

@@ -1569,3 +1569,84 @@ work tree of the note; scratch copies are named.
     (`signoff sim signoff/weavosc.toml enstatic --corner C`). The osc bench,
     whose rows include the supply current, keeps the whole cell, as do the
     start, stop, lock-up and model benches.
+83. **The mismatch samples' worst trimmed error rose to +2.47%.** In the
+    clean-clone CI run of commit 12a557a the row trimmed_accuracy_mismatch
+    reads -1.91 to +2.47% (sample 17 at 105 C, both supplies; sample 13,
+    release 0.4's worst at +2.05%, now +2.29%), inside the 3% limit but above
+    the 2% design target (note 71). The seeds are fixed, but the netlist
+    gained devices (the clamps, the comparators' HOLD switches; the trim runs
+    see weavosc_en as loads), so a sample need not be the same draw as in
+    release 0.4: whether it is was not checked device by device. The corners
+    without mismatch moved by less than 0.1% (-1.68 to +1.93%). Not repaired
+    in this release: the margin to the limit is 0.53%, and what sets the hot
+    end under mismatch (note 71) is unchanged.
+
+### Simulation cost (release 0.5)
+
+Measured side by side on this session's machine (8 cores, nothing else
+running), the same command in two clean clones, one after the other:
+`bash .ci/run` of commit 12a557a (this release) and of commit e219b12
+(release 0.3).
+
+| | release 0.3, e219b12 | release 0.5, 12a557a |
+|---|---|---|
+| make test, wall | 1500 s | 1675 s |
+| make test, CPU (GNU time) | 163.1 core-minutes | 147.5 core-minutes |
+| the `signoff run`s, CPU | 162.9 core-minutes | 146.8 core-minutes |
+
+The ratio is 0.90 (make test). The first clean-clone run of this release,
+commit 4aca43c, cost 198.5 core-minutes (1.22 times release 0.3 on the
+same figures, note 82). The table below is `python3 -m weavosc.cost` of
+both runs' build/signoff folders (each bench run's span from its folder's
+first file to its last, which counts overlapping runs in full, so its sum
+exceeds the CPU time above).
+
+| configuration | bench | runs (0.5) | release 0.3, e219b12 | release 0.5, 12a557a |
+|---|---|---|---|---|
+| weavosc | trim | 138 | 144.1 | 103.4 |
+| weavosc | startup | 6 | 7.0 | 7.6 |
+| weavosc | osc | 29 | 7.5 | 6.6 |
+| weavosc | fault en_wired_to_bias | 1 | - | 6.2 |
+| weavosc | enable | 3 | - | 5.0 |
+| weavosc | settle | 3 | 6.5 | 4.0 |
+| weavosc | codestep | 6 | 3.4 | 3.9 |
+| weavosc | lockup_mid | 3 | 1.9 | 3.6 |
+| weavosc | model | 3 | 2.3 | 3.0 |
+| weavosc | lockup | 3 | 1.9 | 2.8 |
+| weavosc | offcur | 3 | - | 2.4 |
+| weavosc | flow | 1 | 1.7 | 1.8 |
+| weavosc | fault timing_cap_small | 1 | 0.7 | 1.8 |
+| weavosc | fault ref_startup_switches_left_out | 1 | - | 1.7 |
+| weavosc | lockup_en | 3 | - | 1.7 |
+| weavosc | compdelay | 9 | 1.6 | 1.6 |
+| weavosc | enstatic | 3 | - | 1.1 |
+| weavosc | fault ref_m5_full_size | 1 | 0.3 | 1.0 |
+| weavosc | startstate | 3 | 0.5 | 0.9 |
+| weavosc | jitter | 3 | 0.4 | 0.4 |
+| weavosc_en | en_alone | 3 | - | 0.3 |
+| weavosc | logic | 1 | 0.2 | 0.2 |
+| weavosc_top | macro_duty | 1 | - | 0.2 |
+| weavosc | compoffset | 20 | 0.2 | 0.2 |
+| weavosc | fault ctrl_counter_wraps | 1 | 0.2 | 0.2 |
+| weavosc_timing | fault timing_reset_crossed | 1 | - | 0.1 |
+| weavosc | lockup_latch | 3 | 0.1 | 0.1 |
+| weavosc_mirror | mirror_alone | 20 | 0.0 | 0.1 |
+| weavosc_latch | latch_alone | 3 | - | 0.1 |
+| weavosc | fault rtrim_drops_tie | 1 | 0.1 | 0.1 |
+| weavosc | rules | 1 | 0.0 | 0.0 |
+| weavosc_comp | comp_alone | 3 | - | 0.0 |
+| weavosc | fault trim_drops_override | 1 | 0.0 | 0.0 |
+| weavosc_ref_core | refcore | 3 | 0.0 | 0.0 |
+| weavosc_rtrim | trimstep | 3 | 0.0 | 0.0 |
+| weavosc | trimstep | 3 | 0.0 | 0.0 |
+| weavosc | refout | 3 | 0.0 | 0.0 |
+| weavosc | loopgain | 3 | 0.0 | 0.0 |
+| weavosc_timing | timing_alone | 3 | - | 0.0 |
+| weavosc | mirror | 3 | 0.0 | 0.0 |
+| all | | 303 | 180.8 | 162.5 |
+
+The power-down adds the enable (5.0), offcur (2.4), lockup_en (1.7) and
+enstatic (1.1) benches, two faults (7.9, most of it the enable bench at each
+corner under en_wired_to_bias) and the new cell's configuration (0.3); every
+transient of the whole macro also carries the redrawn comparators and
+reference and, outside the trim and settle benches, weavosc_en itself.
