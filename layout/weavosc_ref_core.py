@@ -25,7 +25,7 @@ PC_W, PC_L, PC_NG = 16.0, 1.0, 4     # XMP1C..3C w=16u l=1u ng=4
 MP4_W, MP4_L = 0.8, 2.0        # XMP4 w=0.8u l=2u
 CGP_W, CGP_L, CGP_NG = 10.0, 5.0, 2   # XCGP w=10u l=5u as two 5u fingers: the PMOS row grows 1 um, not 6
 MSP_W, MSP_L = 0.15, 20.0      # XMS1, XMS5 w=0.15u l=20u
-SW_W, SW_L = 0.3, 0.13         # XMS1S, XMS5S, XMQN, XMQX, XMQXN, XMQP, XMQR w=0.3u l=0.13u
+SW_W, SW_L = 0.3, 0.13         # XMS1S, XMS5S, XMQN, XMQX, XMQXN, XMQP, XMQR, XMQRC w=0.3u l=0.13u
 RB_W, RB_L = 0.5, 77.0         # XRB rppd w=0.5u l=77u, drawn as equal strips in series
 
 # layers
@@ -389,8 +389,9 @@ for row, dev in ((p1, "MS1S"), (p2, "MS5S")):
     src = row.placed[dev][1]
     box("m1", src.left, src.bottom, X_RIGHT - 0.2, src.top)
 P3_BELOW = ["VDD", "P1", "P2", "P3", "BRK_D", "VGP", "VNC", "VPC"]
-# MQP and MQR at the row's right end: IREF and PDB on the tracks of P1 and VPC, past their ends
-p3 = Row(baseline(p2.top(), P3_BELOW), P3_BELOW, ["VGP", "VPC"], {"IREF": "P1", "PDB": "VPC"})
+# MQP, MQR and MQRC at the row's right end: IREF, IREFC and PDB on the tracks of P1, P2 and VPC,
+# past their ends
+p3 = Row(baseline(p2.top(), P3_BELOW), P3_BELOW, ["VGP", "VPC"], {"IREF": "P1", "IREFC": "P2", "PDB": "VPC"})
 PPX = 3.2
 order = ["D", 1, 2, 3, 3, 2, 1, 1, 2, 3, 3, 2, 1, "D"]
 assert all(order.count(k) == PU_UNITS for k in (1, 2, 3))
@@ -412,6 +413,8 @@ xc += pcell("pmos", CGP_W, CGP_L, CGP_NG)[3].width() + 1.2
 p3.add("pmos", SW_W, SW_L, 1, xc, ["VGP", "VDD"], "PDB", "MQP")
 xc += pcell("pmos", SW_W, SW_L, 1)[3].width() + 1.2
 p3.add("pmos", SW_W, SW_L, 1, xc, ["VDD", "IREF"], "PDB", "MQR")
+xc += pcell("pmos", SW_W, SW_L, 1)[3].width() + 1.2
+p3.add("pmos", SW_W, SW_L, 1, xc, ["VDD", "IREFC"], "PDB", "MQRC")
 p3.draw()
 track("PDB", p3.gy("PDB"), X_RIGHT + 0.3)
 
@@ -449,6 +452,12 @@ for y in (pd.gy("PD"), p1.gy("PD"), p2.gy("PD")):
     trunk_at("PD", T_PD, y)
 trunk_at("IREF", T_IREF, Y_IREF)
 trunk_at("IREF", T_IREF, p3.ty("IREF"))
+# IREFC up to MQRC from its port in the channel: its track on along the channel, then a
+# trunk right of PD's, past the end of XN's gate track (no wire beside X or XN)
+T_IREFC = T_PD + 0.7
+assert T_IREFC - 0.5 > max(max(t[2]) for t in TRACKS if t[0] in ("X", "XN"))
+trunk_at("IREFC", T_IREFC, cas.ty("IREFC"))
+trunk_at("IREFC", T_IREFC, p3.ty("IREFC"))
 
 # ties
 tie(0.5, 0.3, X_RIGHT, 0.8, False)
@@ -484,8 +493,7 @@ for net, x, ys in TRUNKS:
 label("m1t", "VSS", 0.75, 15.0)
 label("m1t", "VDD", 1.25, Y_NW + 5.0)
 label("m1t", "IREF", mo1c[1].center().x, mo1c[1].center().y)
-# IREFC ends at its trunk: an M2 pad there for the port (M2.d area)
-box("m2", T_SNK["IREFC"] - 0.4, cas.ty("IREFC") - 0.14, T_SNK["IREFC"] + 0.4, cas.ty("IREFC") + 0.14)
+# IREFC where its sink trunk meets its track on to MQRC
 label("m2t", "IREFC", T_SNK["IREFC"], cas.ty("IREFC"))
 label("m2t", "BRK_D", min(x for t in TRACKS if t[0] == "BRK_D" for x in t[2]), p3.ty("BRK_D"))
 label("m2t", "BRK_L", T_BRKL, cas.ty("BRK_L"))
