@@ -15,7 +15,7 @@ $(PY) -m weavosc.plot_osc $(OSC_RUN)/osc_wave.txt $(1) \
   "weavosc at tt (1.2 V, 27 C), code 64: $(OSC_SIM)"
 endef
 
-.PHONY: sim test pytest layout extracted lef wires signoff pending plots crossings clean
+.PHONY: sim test pytest layout extracted lef wires signoff pending plots crossings yield clean
 
 # the macro at tt, code 64: frequency, duty cycle, supply current, and a plot
 # of CLK and both capacitor ramps in build/
@@ -89,6 +89,11 @@ plots: extracted
 # the crossing corners, outside CI (doc/crossings.md)
 crossings: extracted
 	$(PY) -m weavosc.crossings
+
+# the yield run, outside CI: fresh fixed seeds trimmed by the production procedure at the
+# two worst tt points and at ss and ff's worst points, into doc/yield.md (weavosc/yieldrun.py)
+yield: extracted
+	$(PY) -m weavosc.yieldrun
 
 # the control logic's benches outside signoff: Icarus around the model, the
 # reset test, Verilator lint, build and run; logs under build/logic/

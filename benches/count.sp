@@ -39,6 +39,18 @@ meas tran i_avg avg i(vdd) from=$&t_r1 to=$&t_r9
 let idd_ua = -1e6*i_avg
 meas tran vth_avg avg v(xdut.vth) from=$&t_r1 to=$&t_r9
 let vth_mv = 1e3*vth_avg
+* V_TH's kick at the decision (DR-39): V_TH where CA crosses it, less its average (the DC value,
+* since the comparators couple into the filter only through capacitance), over four decisions
+meas tran k_t1 when v(xdut.ca)=v(xdut.vth) rise=1 td=$&t_r1
+meas tran k_t2 when v(xdut.ca)=v(xdut.vth) rise=2 td=$&t_r1
+meas tran k_t3 when v(xdut.ca)=v(xdut.vth) rise=3 td=$&t_r1
+meas tran k_t4 when v(xdut.ca)=v(xdut.vth) rise=4 td=$&t_r1
+meas tran k_v1 find v(xdut.vth) at=$&k_t1
+meas tran k_v2 find v(xdut.vth) at=$&k_t2
+meas tran k_v3 find v(xdut.vth) at=$&k_t3
+meas tran k_v4 find v(xdut.vth) at=$&k_t4
+let vth_kick_mv = 1e3*((k_v1 + k_v2 + k_v3 + k_v4)/4 - vth_avg)
+echo "vth_kick_mv = $&vth_kick_mv"
 echo "freq_mhz = $&freq_mhz"
 echo "duty_pct = $&duty_pct"
 echo "idd_ua = $&idd_ua"

@@ -1650,3 +1650,68 @@ enstatic (1.1) benches, two faults (7.9, most of it the enable bench at each
 corner under en_wired_to_bias) and the new cell's configuration (0.3); every
 transient of the whole macro also carries the redrawn comparators and
 reference and, outside the trim and settle benches, weavosc_en itself.
+
+## Release 0.6: accuracy with production margin, runt-free stops and brown-outs
+
+Runs are `signoff sim` or `signoff run` of the configuration named, on this
+release's machine (8 cores), at the work tree of the note; scratch copies
+are named. The drift figures below are the macro's frequency at tt, code 73
+(about the trimmed code), at -20 and 105 C against 27 C, 1.2 V, from the osc
+bench on the schematic (`signoff sim signoff/weavosc.toml osc --corner tt
+--samples 0 --at temp=-20,27,105 --at code=73 --schematic`, in a scratch
+worktree with the comparator edited): untrimmed, but the trim removes only
+the 27 C error, so this drift is what the trimmed rows see at 1.2 V. The
+sample figures are the same over the 20 fixed-seed samples (`--samples 20`),
+mean and sigma of each sample's own drift; the crossing's headroom is the
+headroom_x bench (`signoff sim signoff/weavosc.toml headroom_x --corner tt
+--schematic`) and the kick the osc bench's vth_kick_mv at 27 C.
+
+### The drift designed out (DR-34, DR-38, DR-39)
+
+84. **Where the drift comes from, measured.** The release 0.5 comparator on
+    the schematic: -1.16% at -20 C, +1.29% at 105 C (the extracted cells:
+    -1.20%, +1.42% at code 64); over the samples -1.24% (sigma 0.29%) and
+    +1.40% (sigma 0.38%); kick 0.82 mV; crossing headroom -1.5 mV (extracted
+    -2.58 mV, the bench's first run). compdelay with the macro's bias and a
+    fixed slope gives t_d 10.27, 9.81 and 8.91 ns at -20, 27 and 105 C; in the
+    oscillator, where the slope also follows I_REF, t_d falls by about 2.7 ns
+    over the range against the 1.0 ns that would cancel rppd's rise.
+85. **First lever, a faster comparator: twice the tail current.** A proxy for
+    the steered tail (architecture, Accuracy): four tail units in each
+    comparator, both always on (8 uA, so the supply current reads 43 uA in
+    this proxy only). Drift -0.51% and +0.28%, frequency +3.6%, kick 1.08 mV
+    (+32%); three units, -0.77% and +0.67%. Not taken: at the crossing the
+    pair's V_SG rises from 329.3 to 363.9 mV at twice the current while t_d
+    falls only from 6.58 to 4.69 ns (7.1 V/us there), so the headroom falls
+    from -1.5 to -22.2 mV; a pair twice as wide to hold V_SG doubles C_X and
+    t_d grows instead (four units with a 48u pair: frequency 7.97 against
+    8.16 MHz, kick 1.81 mV).
+86. **Second lever, the second stage's trip level.** XM5 switches against
+    MP5 and MP6, 4 uA that follow I_REF (PTAT). Made weak and in strong
+    inversion, X must rise to XM5's V_GS at that current, which grows with
+    temperature, so the part of t_d that is X's swing grows with temperature
+    while the first stage speeds up. On the 24u pair: XM5 4u/0.5u, -1.47% and
+    +1.79% (worse); 1u/0.5u, -0.98% and +1.00%; 0.5u/0.5u, -0.85% and +0.85%;
+    0.5u/0.75u, -0.51% and +0.33% (samples -0.68% sigma 0.26%, +0.54% sigma
+    0.33%); 0.5u/0.9u, -0.31% and -0.07% (samples -0.42%, +0.11%); 0.5u/1u,
+    -0.15% and -0.40%; 0.3u/1u, the stage no longer switches at -20 C
+    (+2.11%, -5.14%). Every one of these is slower: the crossing's headroom
+    at 0.5u/0.9u is -18.7 mV (t_d 8.97 ns), though the kick falls to 0.71 mV.
+87. **Taken: the 48u pair with XM5 0.5u/0.9u.** The pair twice as wide at the
+    same current lowers V_SG at the crossing from 329.3 to 298.0 mV, which
+    pays for the slower second stage: headroom -1.2 mV (t_d 11.13 ns), the
+    release 0.5 figure held; drift -0.41% and -0.09% at tt (slow process
+    -0.35% and -0.24%, fast -0.47% and -0.09%, each at 1.2 V), samples -0.44%
+    (sigma 0.22%) and -0.02% (sigma 0.29%), the offset's variance halved by
+    the area; the frequency at 1.08 V and 1.32 V differs by 0.01%. Other
+    points: 48u with XM5 0.5u/0.75u, -0.66% and +0.45%, headroom +2.3 mV,
+    kick 1.18 mV; 0.5u/0.6u, -0.92% and +0.86%, +5.5 mV; 36u with 0.5u/0.9u,
+    -0.39% and -0.04%, -7.9 mV, kick 0.94 mV; 36u with 0.5u/0.8u, -0.54% and
+    +0.29%, -5.5 mV. The cost: the kick is 1.12 mV against 0.82 mV (+37%),
+    so DR-39's rows on it (held at release 0.5's size) are missed, three
+    widths recorded above (24u holds the kick and loses 17 mV of headroom;
+    36u and 48u hold more headroom and miss the kick); the frequency at code
+    73 falls from 8.16 to 7.26 MHz (slower second stage, and the wider pair's
+    gate on CA), so the timing capacitors are re-centred (below); the
+    comparator's own delay row (comp_delay, set in release 0.4 as 20% over
+    that design's worst corner) is re-set by the same rule for this design.
