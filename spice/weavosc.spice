@@ -12,8 +12,9 @@ XRT VDD VSS VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 weavosc_rtrim
 * timing capacitors and resets
 XTIM VSS CA CB RSTA RSTB weavosc_timing
 * comparators: SA high when CA has reached V_TH, SB likewise for CB; HOLD forces both high
-XCMPA VDD VSS CA VTH SA IREF HOLD weavosc_comp
-XCMPB VDD VSS CB VTH SB IREF HOLD weavosc_comp
+* the tail current goes to the comparator whose capacitor charges: TA, TB are their tails
+XCMPA VDD VSS CA VTH SA IREF HOLD RSTA RSTB TA TB weavosc_comp
+XCMPB VDD VSS CB VTH SB IREF HOLD RSTB RSTA TB TA weavosc_comp
 * SR latch: SA resets A and releases B, SB the reverse; CLK buffered
 XLAT VDD VSS SA SB RSTA RSTB CLK weavosc_latch
 * power-down control: the stop timed to CLK, the start held until the reference is up
