@@ -7,7 +7,9 @@ XMB vbp vbp vdd vdd sg13_lv_pmos w=3u l=2u ng=1
 IB vbp 0 2u
 VINN inn 0 {vinn}
 VINP inp 0 {vinn}
-XC vdd 0 inp inn out vbp 0 weavosc_comp
+* C active, its partner held with its tail units steered into C's tail (the macro's 6 uA)
+XC vdd 0 inp inn out vbp 0 0 vdd tc tp weavosc_comp
+XP vdd 0 0 inn outp vbp 0 vdd 0 tp tc weavosc_comp
 .save v(out) v(inp) v(inn) v(vdd)
 .control
 dc vinp 0.15 0.25 0.05m

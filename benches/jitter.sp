@@ -19,9 +19,9 @@ xrt vdd 0 vth t0 t1 t2 t3 t4 t5 t6 weavosc_rtrim
 xpins vdd 0 t0 t1 t2 t3 t4 t5 t6 trimstatic code={code}
 * comparator A: INP from vinp (set to the trip point below), INN the real V_TH node
 vinp inpa 0 {vca} ac 1
-xca vdd 0 inpa vth sa iref 0 weavosc_comp
+xca vdd 0 inpa vth sa iref 0 rsta rstb ta tb weavosc_comp
 * comparator B: its cap held by its reset
-xcb vdd 0 cb vth sb iref 0 weavosc_comp
+xcb vdd 0 cb vth sb iref 0 rstb rsta tb ta weavosc_comp
 * timing block: A's reset open (its cap on vinp), B's closed
 vrsta rsta 0 0
 vrstb rstb 0 {vdd}

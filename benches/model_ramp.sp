@@ -11,8 +11,8 @@ xmir vdd 0 iref irefc ca cb ithl weavosc_mirror
 vthl ithl 0 {vth}
 vth vth 0 {vth}
 xtim 0 ca cb rsta rstb weavosc_timing
-xcmpa vdd 0 ca vth sa iref 0 weavosc_comp
-xcmpb vdd 0 cb vth sb iref 0 weavosc_comp
+xcmpa vdd 0 ca vth sa iref 0 rsta rstb ta tb weavosc_comp
+xcmpb vdd 0 cb vth sb iref 0 rstb rsta tb ta weavosc_comp
 xlat vdd 0 sa sb rsta rstb clk weavosc_latch
 cl clk 0 50f
 * the top's wiring on these nets (DR-27), as every whole-circuit deck has it

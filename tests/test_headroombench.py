@@ -68,7 +68,7 @@ def test_the_bench_fails_on_such_a_header(tmp_path, monkeypatch):
     bad = tmp_path / "header.spice"
     bad.write_text(TT.replace("mos_tt", "mos_tt_mismatch"))
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt weavosc_comp VDD VSS INP INN OUT VBP HOLD\n.ends\n")
+    cells.write_text(".subckt weavosc_comp VDD VSS INP INN OUT VBP HOLD RST RSTO TAIL TO\n.ends\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(bad))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
@@ -78,9 +78,9 @@ def test_the_bench_fails_on_such_a_header(tmp_path, monkeypatch):
 
 def test_comparator_ports_are_checked_by_name(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt weavosc_comp VDD VSS INP INN OUT VBP HOLD\n.ends\n")
+    cells.write_text(".subckt weavosc_comp VDD VSS INP INN OUT VBP HOLD RST RSTO TAIL TO\n.ends\n")
     hb.check_comp_ports(cells)
-    cells.write_text(".subckt weavosc_comp VDD VSS INP INN OUT VBP HOLD STEER\n.ends\n")
+    cells.write_text(".subckt weavosc_comp VDD VSS INP INN OUT VBP HOLD\n.ends\n")
     with pytest.raises(hb.BenchError):
         hb.check_comp_ports(cells)
     cells.write_text(".subckt weavosc_latch VDD VSS SA SB RSTA RSTB CLK\n.ends\n")

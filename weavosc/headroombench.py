@@ -56,7 +56,7 @@ _PLAIN = re.compile(r"^(mos_(tt|ss|ff|sf|fs)|(res|cap|hbt)_(typ|bcs|wcs)|dio_(tt
 _LIB = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 _TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
 _VDD = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
-COMP_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "HOLD"]
+COMP_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "HOLD", "RST", "RSTO", "TAIL", "TO"]
 # I_REF's window, as the DR-6 rows: a zero-current operating point fails
 IREF_UA = (1.0, 4.0)
 
@@ -152,7 +152,7 @@ def main():
         params.update({f"casc_{k}": v for k, v in casc.items()})
         figs = run_deck(deck_text("headroom_x", own, netlist, params), workdir, "headroom_x")
         t2, v2 = read_back("headroom_x", figs)
-        names = ["headroom_mv", "vth_mv", "slope_v_us", "td_ns", "vsg_in_mv", "vsdsat_mv", "vbp_mv"]
+        names = ["headroom_mv", "vth_mv", "slope_v_us", "td_ns", "vsg_in_mv", "vsdsat_mv", "vsw_mv", "vbp_mv"]
         values = dict(zip(names, require(figs, names)))
     except (BenchError, SimulationError, FigureError, OSError) as exc:
         print(f"headroom_x bench failed: {exc}", file=sys.stderr)
