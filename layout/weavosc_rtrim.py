@@ -7,9 +7,9 @@ CELL = "weavosc_rtrim"
 
 # device sizes, each with the line of spice/weavosc_rtrim.spice it matches
 RES_W = 1.0                                      # every rppd: w=1u
-L_RS = [0.545, 1.36, 2.995, 6.265]               # XRS0..XRS3 rppd l=0.545u 1.36u 2.995u 6.265u
-L_UNIT = 12.805                                  # XRS4A XRS5A XRS5B XRS6A..D rppd l=12.805u
-L_FIX = 25.03                                    # XRF1..XRF6 rppd l=25.03u
+L_RS = [0.66, 1.595, 3.465, 7.2]                # XRS0..XRS3 rppd l=0.66u 1.595u 3.465u 7.2u
+L_UNIT = 14.675                                  # XRS4A XRS5A XRS5B XRS6A..D rppd l=14.675u
+L_FIX = 24.51                                    # XRF1..XRF6 rppd l=24.51u
 SW = [(40, 8), (40, 8), (40, 8), (40, 8),        # XN0..XN3 sg13_lv_nmos w=40u l=0.13u ng=8
       (30, 6),                                   # XN4 w=30u ng=6
       (20, 4), (20, 4)]                          # XN5, XN6 w=20u ng=4

@@ -56,8 +56,8 @@ from .spice import SimulationError, run_deck
 F_TARGET_HZ = 8.0e6
 CODE_RAMP = 64
 # weavosc_rtrim's line (architecture, DR-1)
-R_FIX = 39.0e3
-R_LSB = 210.0
+R_FIX = 38.2e3
+R_LSB = 240.0
 RAW = {"comp": "jitter_comp.raw", "vth": "jitter_vth.raw", "ich": "jitter_ich.raw",
        "reset": "jitter_reset.raw", "common": "jitter_common.raw"}
 
