@@ -11,6 +11,8 @@
 # wiring: Metal3 runs horizontal, Metal4 vertical (Metal4 over ref_core only for the
 # drops and the strap); CA and CB, SA and SB, IREF to both VBP are mirror images about
 # XC; the timing cell is two translated halves, so RSTA and RSTB are alike, not mirrored.
+# Each comparator takes both resets at its top edge, beside the latch, and the two tails
+# TA and TB cross in the gap between the comparators, above INN.
 
 import os
 import klayout.db as db
@@ -186,10 +188,11 @@ ca_ = Inst("weavosc_comp", M90, XC - GC / 2 - cw, ycmp)
 cb_ = Inst("weavosc_comp", R0, XC + GC / 2, ycmp)
 lw = CELLS["weavosc_latch"][1]
 lat = Inst("weavosc_latch", R180, XC - lw.width() / 2, ca_.bb.top)
-Y_R, Y_J, Y_S = lat.bb.top + 0.8, lat.bb.top + 1.8, lat.bb.top + 2.8          # channel C2
+Y_RA, Y_RB = lat.bb.top + 0.8, lat.bb.top + 1.8                               # channel C2
+Y_J, Y_S = lat.bb.top + 2.8, lat.bb.top + 3.8
 tp = CELLS["weavosc_timing"][2]
 tim_x = XC - (tp["CA"][1].x + tp["CB"][1].x) / 2 + CELLS["weavosc_timing"][1].left
-tim = Inst("weavosc_timing", R0, tim_x, lat.bb.top + 3.5)
+tim = Inst("weavosc_timing", R0, tim_x, lat.bb.top + 4.5)
 
 X_A = [XA_EDGE - GAPX * (i + 1) for i in range(4)]        # A side: CA, IREF, SA, HOLD trunks
 X_B = [2 * XC - x for x in X_A[:3]]                      # B side: CB, IREF, SB
@@ -356,20 +359,46 @@ for net, comp, xt, side in (("SA", ca_, X_A[2], -1), ("SB", cb_, X_B[2], 1)):
     hw("m3", xt, lx, yl)
     name(net, "m4", xt, (yo + yl) / 2)
 
-# RSTA and RSTB: latch driver, up on Metal4, across C2, up to the timing switch gate
-for net in ("RSTA", "RSTB"):
+# RSTA and RSTB: latch driver, up on Metal4 to a C2 track of its own, up to the timing
+# switch gate, and down on Metal4 beside the latch to its own comparator's RST and the
+# other's RSTO; the two tracks span alike, one comparator's RST to the other's RSTO
+for net, yr, own, other in (("RSTA", Y_RA, ca_, cb_), ("RSTB", Y_RB, cb_, ca_)):
     xl_, yl = lat.at(net, lat.local(net).bottom + 0.2)  # in the NMOS, clear of the Metal2 tracks
     stack(xl_, yl, "m1", "m4")
-    vw("m4", xl_, yl, Y_R)
-    stack(xl_, Y_R, "m3", "m4")
+    vw("m4", xl_, yl, yr)
+    stack(xl_, yr, "m3", "m4")
     s = tim.shape(net)
     xs = (s.left + s.right) / 2
-    hw("m3", xl_, xs, Y_R)
-    stack(xs, Y_R, "m3", "m4")
-    vw("m4", xs, Y_R, Y_S)
+    stack(xs, yr, "m3", "m4")
+    vw("m4", xs, yr, Y_S)
     stack(xs, Y_S, "m2", "m4")
     vw("m2", xs, Y_S, s.bottom + 0.3)
-    name(net, "m3", (xl_ + xs) / 2, Y_R)
+    xr = [xl_, xs]
+    for comp, port in ((own, "RST"), (other, "RSTO")):
+        xp, yp = comp.p(port)
+        stack(xp, yp - 0.1, "m3", "m4")
+        vw("m4", xp, yp - 0.1, yr)
+        stack(xp, yr, "m3", "m4")
+        xr.append(xp)
+    hw("m3", min(xr), max(xr), yr)
+    name(net, "m3", (xl_ + xs) / 2, yr)
+
+# TA and TB: each comparator's TAIL to the other's TO, across the gap between them above
+# INN, one micron from VTH's link; TA a Metal2 step, TB the same step's length with its
+# crossing on Metal3. They carry the active pair's tail current and move at each switch-over
+yt, yo = ca_.p("TAIL")[1], ca_.p("TO")[1]
+xa, xb, xe = XC - 0.45, XC + 0.45, XC - 1.05
+hw("m2", ca_.bb.right, xa, yt, w=0.29)
+vw("m2", xa, yt, yo, w=0.29)
+hw("m2", xa, cb_.bb.left, yo, w=0.29)
+name("TA", "m2", xa, (yt + yo) / 2)
+hw("m2", cb_.bb.left, xb, yt, w=0.29)
+stack(xb, yt, "m2", "m3")
+vw("m3", xb, yt, yo)
+hw("m3", xe, xb, yo)
+stack(xe, yo, "m2", "m3")
+hw("m2", ca_.bb.right, xe, yo, w=0.29)
+name("TB", "m3", (xe + xb) / 2, yo)
 
 # CLK: latch buffer out to the right edge on Metal3; up the right edge to weavosc_en
 xk, yk = lat.at("CLK", lat.local("CLK").bottom + 0.7)
