@@ -1697,21 +1697,53 @@ headroom_x bench (`signoff sim signoff/weavosc.toml headroom_x --corner tt
     -0.15% and -0.40%; 0.3u/1u, the stage no longer switches at -20 C
     (+2.11%, -5.14%). Every one of these is slower: the crossing's headroom
     at 0.5u/0.9u is -18.7 mV (t_d 8.97 ns), though the kick falls to 0.71 mV.
-87. **Taken: the 48u pair with XM5 0.5u/0.9u.** The pair twice as wide at the
-    same current lowers V_SG at the crossing from 329.3 to 298.0 mV, which
-    pays for the slower second stage: headroom -1.2 mV (t_d 11.13 ns), the
-    release 0.5 figure held; drift -0.41% and -0.09% at tt (slow process
-    -0.35% and -0.24%, fast -0.47% and -0.09%, each at 1.2 V), samples -0.44%
-    (sigma 0.22%) and -0.02% (sigma 0.29%), the offset's variance halved by
-    the area; the frequency at 1.08 V and 1.32 V differs by 0.01%. Other
-    points: 48u with XM5 0.5u/0.75u, -0.66% and +0.45%, headroom +2.3 mV,
-    kick 1.18 mV; 0.5u/0.6u, -0.92% and +0.86%, +5.5 mV; 36u with 0.5u/0.9u,
-    -0.39% and -0.04%, -7.9 mV, kick 0.94 mV; 36u with 0.5u/0.8u, -0.54% and
-    +0.29%, -5.5 mV. The cost: the kick is 1.12 mV against 0.82 mV (+37%),
-    so DR-39's rows on it (held at release 0.5's size) are missed, three
-    widths recorded above (24u holds the kick and loses 17 mV of headroom;
-    36u and 48u hold more headroom and miss the kick); the frequency at code
-    73 falls from 8.16 to 7.26 MHz (slower second stage, and the wider pair's
-    gate on CA), so the timing capacitors are re-centred (below); the
-    comparator's own delay row (comp_delay, set in release 0.4 as 20% over
-    that design's worst corner) is re-set by the same rule for this design.
+87. **The 48u pair with XM5 0.5u/0.9u, drawn and dropped: the trim range.**
+    The pair twice as wide at the same current lowers V_SG at the crossing
+    from 329.3 to 298.0 mV, which pays for the slower second stage: headroom
+    -1.2 mV (t_d 11.13 ns); drift -0.41% and -0.09% at tt (slow process -0.35%
+    and -0.24%, fast -0.47% and -0.09%), samples -0.44% (sigma 0.22%) and
+    -0.02% (sigma 0.29%); kick 1.12 mV (+37%). (48u with XM5 0.5u/0.75u:
+    -0.66% and +0.45%, headroom +2.3 mV, kick 1.18 mV; 36u with 0.5u/0.9u:
+    -0.39% and -0.04%, -7.9 mV, kick 0.94 mV.) The cell was redrawn (a
+    helper, 28.50 x 22.64 um, comp_delay 15.80, 14.74, 22.12 ns at tt, slow,
+    fast) before the trim range was checked: the part of the half period
+    that R_T does not scale grew from 7.7..11.2 ns to 18.9..29.3 ns (from the
+    frequencies at codes 1 and 126 and R_T's ratio 1.664 between them), so
+    slow's code 126 gave 6.95 MHz and fast's code 1 7.28 MHz on the
+    schematic: no capacitor size puts both on the right side of 8 MHz
+    (trim_reach_low and trim_reach_high, locked rows). Run: `osc --corner
+    tt,slow,fast --at code=126,1,64 --at temp=27 --at vdd=1.2 --schematic`.
+    Lesson: a lever that adds delay shrinks the trim range; check the reach
+    rows with every lever.
+88. **Taken: the steered tail with a weak second stage.** Each comparator
+    keeps two tail units whose drains are steered (4u/0.13u PMOS switches,
+    gates on the two resets) into the charging comparator's tail, so the
+    active pair gets all of them and the idle one none; an NMOS holds the
+    idle comparator's X low, so its output stays low with no tail current.
+    On the real steered netlist (not the proxy), with the release 0.5 units
+    (8 uA into the active pair) and XM5 2u/0.5u: drift -0.85% and +0.83%,
+    frequency 8.88 MHz (+8.8%), kick 0.82 mV; with XM5 1u/0.5u -0.70% and
+    +0.62%; 0.5u/0.5u -0.63% and +0.50%; 0.5u/0.75u -0.32% and +0.06%
+    (supply current 34.95 uA on the schematic, at 35 uA's edge). With units
+    of three quarters of a bank unit (6 uA into the active pair, 2 uA less in
+    all) and XM5 0.5u/0.75u: -0.42% and +0.21%, frequency 8.37 MHz, kick 0.65
+    mV, 33.01 uA; with 4u switches, samples -0.41% (sigma 0.26%) and +0.21%
+    (sigma 0.36%). Taken. On the 48u pair the steered 8 uA gave
+    -0.56% and +0.35% with a 1.05 mV kick, and 36u at 6 uA -0.56% and
+    +0.42%. The price is DR-2's headroom at its crossing: V_SG at 6 uA on the
+    24u pair is 349.9 against 329.3 mV, t_d 7.31 ns, switch drop 4.5 mV:
+    -31.7 mV (from -2.58 mV, the row's first reading), on its pending row
+    with the attempts above.
+89. **The trim range widened.** With the steered comparator slow's code 126
+    and fast's code 1 lay 1.2% apart on the schematic (8.31 and 8.21 MHz;
+    4.6% before), fast's code 1 above 8 MHz: the weak second stage makes t_d
+    follow the process more. R_FIX 36.0 kohm alone (V_TH lower): 2.0% apart.
+    R_LSB 240 ohm (from 210) with R_FIX 38.2 kohm: 8.42 and 7.90 MHz on the
+    schematic, 8.157 and 7.726 MHz extracted (`osc --corner tt,slow,fast
+    --samples 0`), 2.0% and 3.4% to spare; the largest step grows about 14%
+    (0.62% to about 0.70%, within 1%), V_TH at code 0 by 4.6% (396 to about
+    414 mV at its worst point, within 0.45 V), which costs the crossing's
+    headroom about 18 mV more: with the schematic's steered comparator,
+    -44.9 mV before the switch's drop. Keeping R_T(0) (R_FIX 35.2 kohm) and
+    re-centring with larger timing capacitors would hold that, at the cost of
+    redrawing the timing cell and the top; not done in this release.
