@@ -2,24 +2,27 @@
 
     python3 -m weavosc.yieldrun [--jobs N] [--out DIR] [--doc FILE] [--quick]
 
-Each die is one mismatch seed of the kit's models; it is trimmed at 27 C and
-1.2 V and measured at one point by the trim bench itself (weavosc.trimbench:
-the production procedure, weavosc.trim, on the counts it simulates), run as
-signoff runs it, with a header written here and the drawn cells' extracted
-netlists (make extracted). The seeds start at 1001, far from signoff's 1..20,
+Each die is one mismatch seed of the kit's models; it is trimmed once at 27 C
+and 1.2 V, as production trims it, by the trim bench's own code
+(weavosc.trimbench: the production procedure, weavosc.trim, on the counts it
+simulates, with weavosc_en as its static loads), and the chosen code is then
+measured at each of the die's points, each run with a header written here
+(models, seed, temperature, supply, as signoff writes them) and the drawn
+cells' extracted netlists (make extracted). The seeds start at 1001, far from signoff's 1..20,
 so no die here is one of the CI run's samples. Sets (architecture, Accuracy
 after one trim; DR-41):
 
-- tt with mismatch, the same 100 dies at 105 C, 1.32 V and at -20 C, 1.08 V;
+- tt with mismatch, 100 dies, each measured at 105 C, 1.32 V and at -20 C, 1.08 V;
 - ss with mismatch (mos_ss_mismatch, wcs passives with mismatch), 40 dies,
   and ff with mismatch (mos_ff_mismatch, bcs passives with mismatch), 40
   dies, each at its worst point: the one of the six supply and temperature
   points where the process without mismatch, trimmed the same way, lands
-  farthest from 8 MHz (found first, 6 trims each).
+  farthest from 8 MHz (found first: one die each without mismatch, measured
+  at all six points).
 
 A die that the procedure refuses, or whose run fails, is counted and listed,
 never dropped silently. Writes DIR/results.csv and the table FILE
-(doc/yield.md), which names this run. --quick runs 4 dies a set, to try the
+(doc/yield.md), which names this run. --quick runs one die a set, to try the
 run itself.
 """
 
@@ -33,6 +36,11 @@ import subprocess
 import sys
 
 import numpy as np
+
+from . import count, enstatic
+from . import trim as procedure
+from . import trimbench
+from .spice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["weavosc_ref_core", "weavosc_mirror", "weavosc_rtrim", "weavosc_timing",
@@ -76,37 +84,50 @@ def cells_netlist(path):
     path.write_text("\n".join(parts) + "\n")
 
 
-def trim_one(job):
-    """Run the trim bench for one die at one point; (job, figures or None, message)."""
-    name, process, seed, temp_c, vdd_v, out, netlist = job
+def die(job):
+    """Trim one die at 27 C, 1.2 V, then measure its code at each point;
+    (job, {(temp, vdd): error %} and the code, or None, message)."""
+    name, process, seed, points, out, netlist = job
     work = out / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "header.spice").write_text(header(process, seed, temp_c, vdd_v))
-    env = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_HEADER=str(work / "header.spice"),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_TEMP=f"{temp_c:g}",
-               SIGNOFF_VDD=f"{vdd_v:g}", SIGNOFF_CORNER=process, SIGNOFF_PROCESS=process,
-               SIGNOFF_SEED=str(seed))
-    proc = subprocess.run([sys.executable, "-m", "weavosc.trimbench"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-    (work / "command.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        return job, None, (proc.stderr.strip().splitlines() or ["exit %d" % proc.returncode])[-1]
-    figs = {}
-    for line in proc.stdout.splitlines():
-        k, sep, v = line.partition(" = ")
-        if sep:
-            figs[k.strip()] = float(v)
-    if "freq_error_pct" not in figs:
-        return job, None, "no freq_error_pct in the trim bench's output"
-    return job, figs, ""
+    with open(work / "trim_log.txt", "w") as log:
+        try:
+            benches = {}
+            for temp_c, vdd_v in points:
+                hdr = work / f"header_{temp_c:g}C_{vdd_v:g}V.spice"
+                hdr.write_text(header(process, seed, temp_c, vdd_v))
+                sub = work / f"{temp_c:g}C_{vdd_v:g}V"
+                sub.mkdir(exist_ok=True)
+                cells = enstatic.static_netlist(str(netlist), sub)
+                benches[(temp_c, vdd_v)] = trimbench.Bench(sub, str(hdr), cells, log)
+            first = benches[points[0]]
+            decision, f_trim, _ = trimbench.trim(first, work / trimbench.COUNTS_FILE)
+            errors = {}
+            for (temp_c, vdd_v), bench in benches.items():
+                f_meas, _, _ = bench.run(decision.code, False, temp_c, vdd_v,
+                                         f_min_hz=count.F_MARGIN * f_trim)
+                errors[(temp_c, vdd_v)] = trimbench.trimline.error_pct(f_meas)
+            wrong = [r for b in benches.values() for r in b.wrong_points()]
+            if wrong:
+                return job, None, f"ran off its point: {wrong[0]}"
+        except procedure.Refusal as exc:
+            return job, None, f"refused by the trim procedure: {exc}"
+        except (SimulationError, ValueError, OSError, enstatic.StaticEnError) as exc:
+            return job, None, f"failed: {exc}"
+    return job, (errors, decision.code), ""
 
 
 def run_jobs(jobs, n_jobs, log):
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=n_jobs) as pool:
-        for job, figs, msg in pool.map(trim_one, jobs):
-            results.append((job, figs, msg))
-            state = f"{figs['freq_error_pct']:+.4f}% code {figs['code']:g}" if figs else "FAILED: " + msg
+        for job, res, msg in pool.map(die, jobs):
+            results.append((job, res, msg))
+            if res:
+                errors, code = res
+                state = f"code {code}: " + ", ".join(f"{e:+.4f}% at {t:g} C, {v:g} V"
+                                                    for (t, v), e in errors.items())
+            else:
+                state = "NOT TRIMMED: " + msg
             log(f"{job[0]}: {state}")
     return results
 
@@ -129,7 +150,7 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     netlist = out / "cells.spice"
     cells_netlist(netlist)
-    n_tt, n_corner = (4, 4) if args.quick else (100, 40)
+    n_tt, n_corner = (1, 1) if args.quick else (100, 40)
     logf = open(out / "yield_log.txt", "w")
 
     def log(msg):
@@ -137,40 +158,41 @@ def main(argv):
         logf.write(msg + "\n")
         logf.flush()
 
-    # the worst point of ss and ff without mismatch
-    nominal = [(f"nominal_{p}_{v:g}V_{t:g}C", p, None, t, v, out, netlist)
-               for p in ("ss", "ff") for v, t in POINTS]
+    # the worst point of ss and ff: one die each without mismatch, at all six points
+    nominal = [(f"nominal_{p}", p, None, [(t, v) for v, t in POINTS], out, netlist)
+               for p in ("ss", "ff")]
     worst = {}
-    for job, figs, msg in run_jobs(nominal, args.jobs, log):
-        if figs is None:
-            log(f"the nominal {job[1]} trim at {job[4]:g} V, {job[3]:g} C failed: {msg}")
+    for job, res, msg in run_jobs(nominal, args.jobs, log):
+        if res is None:
+            log(f"the nominal {job[1]} die failed: {msg}")
             return 1
-        p = job[1]
-        if p not in worst or abs(figs["freq_error_pct"]) > abs(worst[p][2]):
-            worst[p] = (job[4], job[3], figs["freq_error_pct"])
+        (t, v), e = max(res[0].items(), key=lambda kv: abs(kv[1]))
+        worst[job[1]] = (v, t, e)
+    tt_points = [(105, 1.32), (-20, 1.08)]
     sets = [("tt, 105 C, 1.32 V", "tt", 105, 1.32, n_tt),
             ("tt, -20 C, 1.08 V", "tt", -20, 1.08, n_tt)]
+    jobs = [(f"tt_seed{SEED0 + k}", "tt", SEED0 + k, tt_points, out, netlist) for k in range(n_tt)]
     for p in ("ss", "ff"):
         v, t, e = worst[p]
         sets.append((f"{p}, {t:g} C, {v:g} V (its worst point; {e:+.3f}% without mismatch)",
                      p, t, v, n_corner))
-    jobs = [(f"{p}_{v:g}V_{t:g}C_seed{SEED0 + k}", p, SEED0 + k, t, v, out, netlist)
-            for _, p, t, v, n in sets for k in range(n)]
+        jobs += [(f"{p}_seed{SEED0 + k}", p, SEED0 + k, [(t, v)], out, netlist)
+                 for k in range(n_corner)]
     results = run_jobs(jobs, args.jobs, log)
 
     with open(out / "results.csv", "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["process", "seed", "temp_c", "vdd_v", "code", "freq_error_pct", "failed"])
-        for job, figs, msg in results:
-            w.writerow([job[1], job[2], job[3], job[4], figs["code"] if figs else "",
-                        figs["freq_error_pct"] if figs else "", msg])
+        for job, res, msg in results:
+            for t, v in job[3]:
+                w.writerow([job[1], job[2], t, v, res[1] if res else "",
+                            f"{res[0][(t, v)]:.5f}" if res else "", msg])
 
     rows = []
     for title, p, t, v, n in sets:
-        mine = [(job, figs, msg) for job, figs, msg in results
-                if job[1] == p and job[3] == t and job[4] == v]
-        ok = [figs["freq_error_pct"] for _, figs, _ in mine if figs]
-        bad = [f"seed {job[2]}: {msg}" for job, figs, msg in mine if not figs]
+        mine = [(job, res, msg) for job, res, msg in results if job[1] == p and (t, v) in job[3]]
+        ok = [res[0][(t, v)] for _, res, _ in mine if res]
+        bad = [f"{p} seed {job[2]}: {msg}" for job, res, msg in mine if not res]
         rows.append((title, stats(ok) if ok else None, bad, len(mine)))
 
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
@@ -182,10 +204,10 @@ def main(argv):
            f"Generated by `python3 -m weavosc.yieldrun` (`make yield`), outside CI: {when}, "
            f"commit {rev}{' with uncommitted changes' if dirty else ''}, "
            f"{args.jobs} runs at once on {os.cpu_count()} cores"
-           f"{', --quick (4 dies a set, a try of the run, not a yield figure)' if args.quick else ''}. "
+           f"{', --quick (one die a set, a try of the run, not a yield figure)' if args.quick else ''}. "
            f"Each die is a mismatch seed from {SEED0} on (signoff's CI samples are seeds 1 to 20), "
            "trimmed at 27 C and 1.2 V by the production procedure through the trim bench "
-           "(weavosc/trimbench.py) on the drawn cells' extracted netlists, then measured at the "
+           "(weavosc/trimbench.py) on the drawn cells' extracted netlists, once, then measured at the "
            "set's point. The two tt sets are the same dies. Figures are the trimmed frequency "
            "error from 8 MHz in %; sigma is the sample's (n - 1).", "",
            "| set | dies | mean | sigma | least | greatest | mean - 3 sigma | mean + 3 sigma | not trimmed |",
@@ -197,7 +219,7 @@ def main(argv):
         doc.append(f"| {title} | {s['n']} of {n} | {s['mean']:+.3f} | {s['sigma']:.3f} | "
                    f"{s['min']:+.3f} | {s['max']:+.3f} | {s['lo3']:+.3f} | {s['hi3']:+.3f} | {len(bad)} |")
     doc.append("")
-    failed = [b for _, _, bad, _ in rows for b in bad]
+    failed = sorted({b for _, _, bad, _ in rows for b in bad})
     doc.append("Dies not trimmed or not measured: " + ("; ".join(failed) if failed else "none") + ".")
     doc.append("")
     doc.append("The worst points of ss and ff (without mismatch, trimmed the same way): "

@@ -67,8 +67,15 @@ The hard macro is the cell `weavosc`, drawn by `layout/weavosc.py` from its
 seven leaf cells; its LEF abstract, `build/lef/weavosc.lef`, is written by
 `make lef` (`layout/weavosc_lef.py`): CLASS BLOCK, the pins above, and
 obstructions over the whole macro on Metal1 to TopMetal1. The macro uses
-metal up to TopMetal1 (the timing and filter capacitors' top plates);
-TopMetal2 is free over it. The size from the sign-off run is in the table
+metal up to TopMetal1 (the timing, filter and timer capacitors' top plates).
+TopMetal2 is obstructed in the LEF over every MIM capacitor of the macro and
+the TopMetal1 of its top plate, grown by 3 um (the TopMetal1 to TopMetal2
+spacing of the stack): a strap over one timing capacitor and not the other
+would shift the duty cycle and couple edges into the period (DR-33); the
+rest of the macro is free on TopMetal2. The input pins carry
+ANTENNAGATEAREA, the gate area their nets reach in the drawn macro (EN
+0.351 um^2 on Metal3; TRIM0 to TRIM3 5.2 um^2, TRIM4 3.9 um^2, TRIM5 and
+TRIM6 2.6 um^2, on Metal2; DR-36). The size from the sign-off run is in the table
 below the layout; DRC, LVS, the LEF and the whole extraction pass in its
 configuration, `signoff/weavosc_top.toml`.
 
