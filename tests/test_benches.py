@@ -26,3 +26,8 @@ def test_only_the_largest_step_is_scaled():
     assert ".tran 0.1n 3.6u 0 {1n*0.9}\n" in _scale_max_step(deck, 0.9)
     with pytest.raises(SimulationError):
         _scale_max_step("t\n.tran 0.1n 3.6u\n.end\n", 0.9)
+
+
+def test_a_largest_step_given_as_an_expression_is_scaled_whole():
+    deck = "t\n.tran 0.1n {tstop} 0 {tmax}\n.end\n"
+    assert ".tran 0.1n {tstop} 0 {(tmax)*0.8}\n" in _scale_max_step(deck, 0.8)

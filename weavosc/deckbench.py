@@ -32,14 +32,18 @@ def row_params(environ):
             if k.startswith("SIGNOFF_") and k[len("SIGNOFF_"):] not in _SETTINGS and v != ""}
 
 
-def deck_text(bench, header, netlist, params, temp_c=None):
+def deck_text(bench, header, netlist, params, temp_c=None, state=None):
     """benches/BENCH.sp after signoff's header and cells, each of `params` as a
-    last .param (the last .param wins), and `.temp temp_c` if one is given."""
+    last .param (the last .param wins), `.temp temp_c` if one is given, and the
+    .ic lines of a saved node state (weavosc.segments) if one is given, after the
+    deck's own (the last .ic of a node wins)."""
     lines = [f"weavosc {bench} bench run (written by weavosc/deckbench.py)",
              f".include {header}", f".include {netlist}", deck_body(bench)]
     lines += [f".param {k}={v}" for k, v in params.items()]
     if temp_c is not None:
         lines.append(f".temp {temp_c:g}")
+    if state is not None:
+        lines.append(f".include {state}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -55,7 +55,12 @@ def _scale_max_step(text, scale):
     """The deck with the fourth field of its .tran line (the largest step) scaled."""
     if scale == 1.0:
         return text
-    out, n = _TRAN.subn(lambda m: f"{m.group(1)}{{{m.group(2)}*{scale:g}}}{m.group(3)}", text)
+    def scaled(m):
+        step = m.group(2)
+        if step.startswith("{") and step.endswith("}"):
+            step = f"({step[1:-1]})"
+        return f"{m.group(1)}{{{step}*{scale:g}}}{m.group(3)}"
+    out, n = _TRAN.subn(scaled, text)
     if n != 1:
         raise SimulationError("a retry needs exactly one .tran line with a largest step")
     return out
