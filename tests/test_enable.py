@@ -162,6 +162,9 @@ def test_the_worst_step_is_a_runt_else_the_furthest_from_re_armed():
              {"step_min_pulse_pct": 50.0, "rearm_deviation": 1.0}]
     assert enable.worst(steps) == 2
     assert enable.worst([s for s in steps if s["step_min_pulse_pct"] >= 40]) == 1
+    # equally far from re-armed: the last
+    tied = [{"step_min_pulse_pct": 50.0, "rearm_deviation": d} for d in (1.0, 0.99995, 1.0, 0.3)]
+    assert enable.worst(tied) == 2
 
 
 def test_a_step_whose_en_never_returns_fails():

@@ -210,11 +210,12 @@ def return_step(d, vdd_v):
 
 def worst(steps, pulse="step_min_pulse_pct", deviation="rearm_deviation"):
     """Index of a sweep's worst step: the shortest pulse where one is a runt,
-    else the step furthest from the re-armed state."""
+    else the step furthest from the re-armed state, of those equally far (to
+    0.001) the last, nearest the steps that re-arm, where DR-30's runts lie."""
     runts = [k for k, s in enumerate(steps) if s[pulse] is not None and s[pulse] < RUNT_PCT]
     if runts:
         return min(runts, key=lambda k: steps[k][pulse])
-    return max(range(len(steps)), key=lambda k: steps[k][deviation])
+    return max(range(len(steps)), key=lambda k: (round(steps[k][deviation], 3), k))
 
 
 def figures(wave, vdd_v, start=False):
