@@ -16,8 +16,9 @@ state that the stop left, seen to its first two periods (the run ends 2.3
 periods after the first CLK rise after EN's last rise, or 2.6 us after that
 rise); an off stretch of 1 us or more (from 0.4 us after EN's fall, the stop
 done, to 50 ns before its rise) runs on its own with a largest step of 20 ns,
-since the macro is off and nothing switches (a 10 us stretch so moved the first
-edge by 0.1 ns against one run at 1 ns). Every case's stop is judged too.
+since the macro is off and nothing switches (against one run at 1 ns, the
+first edge moved by 0.1 ns after 10 us off at tt and by 0.6 ns after 2 us off at
+slow, the pulses after it by 0.02 ns). Every case's stop is judged too.
 
 stops, at every corner (DR-25, DR-26): off1, EN falling with CLK's rise and back
 1 us later; a stop alone, EN falling with CLK's fall. These are the two worst
