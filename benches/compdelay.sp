@@ -36,7 +36,7 @@ VCA ca 0 0
 VCB cb 0 0
 CCLK clk 0 50f
 * the top's wiring on these nets (DR-27)
-xloads vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd iref irefc 0 vdd ina inb inn rsta rstb sa 0 sb weavosc_loads
+xloads vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd iref irefc 0 vdd ina inb inn rsta rstb sa 0 ta tb sb weavosc_loads
 * the ramp's slope as a node, for the headroom rule
 bslope ssense 0 v = {slope}
 .save v(ina) v(inn) v(sa) v(sb) v(rsta) v(rstb) v(clk) v(vdd) i(vdda) v(tbal) v(xbal.d1) v(ssense)

@@ -34,7 +34,7 @@ XB2 vdd 0 0 inn outb2 vbp 0 vdd 0 tbx2 tbx weavosc_comp
 * of a bank unit at the same V_SG, so their V_SDsat is the same
 xrt tbx vbp vdd vdd pcopy w={unit_w} l={unit_l} ng={unit_ng}
 * the top's wiring on these nets (DR-27)
-xloads vdd 0 0 0 0 0 0 0 0 clk vdd vbp vbpc 0 vdd ina cb inn rsta rstb sa 0 sb weavosc_loads
+xloads vdd 0 0 0 0 0 0 0 0 clk vdd vbp vbpc 0 vdd ina cb inn rsta rstb sa 0 ta tb sb weavosc_loads
 btemp tsense 0 v = temper
 
 .tran 0.1n {tstop} 0 0.1n

@@ -16,7 +16,7 @@ xcmpb vdd 0 cb vth sb iref 0 rstb rsta tb ta weavosc_comp
 xlat vdd 0 sa sb rsta rstb clk weavosc_latch
 cl clk 0 50f
 * the top's wiring on these nets (DR-27), as every whole-circuit deck has it
-xloads vdd 0 0 0 0 0 0 0 0 clk vdd iref irefc 0 vdd ca cb vth rsta rstb sa 0 sb weavosc_loads
+xloads vdd 0 0 0 0 0 0 0 0 clk vdd iref irefc 0 vdd ca cb vth rsta rstb sa 0 ta tb sb weavosc_loads
 .ic v(ca)=0 v(cb)=0 v(xlat.q)=0 v(xlat.qb)={vdd}
 bset wsense 0 v = {tsettle}
 .tran 0.1n {tstop} 0 1n

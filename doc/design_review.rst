@@ -5,7 +5,8 @@ One row for each finding of the design review of the plan (DR-1 to DR-12,
 before release 0.1; DR-13 to DR-18, after it; DR-19 to DR-24 after release
 0.3, with DR-27 and DR-29 from the review of the plan for release 0.4) and
 for the second-review case of issue 4. DR-25, DR-26 and DR-28 concern the
-power-down of release 0.5. Severity is this project's ranking of the failing case had it
+power-down of release 0.5; DR-30 to DR-36 come from the review of release 0.5
+and DR-37 to DR-41 from the review of the plan for release 0.6. Severity is this project's ranking of the failing case had it
 shipped: high (a binding row or a die fails), medium (a margin or a check that
 would let a fault through), low (measured and found harmless). Rows, benches
 and faults are those of ``signoff/weavosc.toml`` and the drawn cells'
@@ -166,6 +167,41 @@ README's results table, which names its run, and in ``signoff/pending``.
      - medium
      - the re-baseline first: one count at tt, code 64, cost 9.09 s with all six cells extracted against 7.62 s in release 0.3; the counts made cheaper (the trim pins as their drivers' measured output resistance and capacitance where the code is static; each count after the first ends after nine periods of a bound the trim bench knows) (design notes 69)
      - the trim bench at every corner side by side with release 0.3's (13.1 against 18.6 core-minutes); the whole CI run against release 0.3's in the cost table of the design notes
+   * - DR-33
+     - the MIM top plates lay open under TopMetal2, which the LEF left free
+     - medium
+     - the LEF obstructs TopMetal2 over every MIM of the macro and its top plate's TopMetal1, grown by 3 um (layout/weavosc_lef.py); the datasheet's macro section says so
+     - signoff/weavosc_top.toml's lef check (no metal outside a pin or obstruction); the LEF's OBS list on TopMetal2
+   * - DR-34
+     - the hot end did not hold 3% at three sigma: t_d fell with temperature and over-compensated rppd's rise
+     - high
+     - the two comparators' tail units steered by their drains to the charging comparator (6 uA into the active pair, 2 uA less in all), and a weak second-stage NMOS (0.5u/0.75u) whose trip level at its PTAT current rises with temperature; the trim range widened (R_LSB 240 ohm, R_FIX 38.2 kohm) for the larger process spread of t_d (design notes 84 to 89)
+     - rows trim_3sigma (mean +/- 3 sigma of the 20 samples within 2.5% at the six points), trim_corners_target (1.5%), trim_mean_cold and trim_mean_hot (0.75%), supply_current_tt (35 uA); ``make yield`` (doc/yield.md)
+   * - DR-35
+     - IREFC floated while the macro was off
+     - low
+     - XMQRC, a 0.3u PMOS clamp to VDD on PDB beside XMQR, drawn at the PMOS row's end with no new wire beside X or XN
+     - offcur (rows offcur_tt, offcur_all) and enable's starts at every corner; the reference core's LVS
+   * - DR-36
+     - the LEF carried no antenna data for EN and TRIM0..TRIM6
+     - low
+     - ANTENNAGATEAREA on each input pin: the poly over active its net reaches in the drawn macro, followed from the pin's label through the metals and vias of the top and its leaves (layout/weavosc_lef.py), checked by hand on TRIM0 and EN against the netlists
+     - the LEF text; signoff/weavosc_top.toml's lef check reads the LEF
+   * - DR-38
+     - the bank's idle charging leg could not pay for a faster comparator, and DR-2's headroom was judged at its worst crossing only outside CI
+     - high
+     - only the comparators' own tail units are steered, by their drains; the headroom at the crossing judged in CI by headroom_x (the comparator alone on the macro's bias at ss MOS, bcs res and cap, 1.08 V, 105 C, code 0, with the crossing's own ramp and the steering switch's drop); unmet, on signoff/pending with three attempts (design notes 85 to 89)
+     - row comp_headroom_crossing (headroom_x); rows comp_headroom (compdelay at 1.08 V) and comp_delay (signoff/weavosc_comp.toml)
+   * - DR-39
+     - a faster comparator kicks V_TH harder, and a larger filter would break the 2 us start
+     - medium
+     - C_F stays 2 pF; the kick printed as V_TH where CA crosses it less its average, at every corner, and held by a row at release 0.5's size a corner: the steered comparator kicks less (the idle pair carries no current)
+     - rows vth_kick_tt, vth_kick_slow, vth_kick_fast (osc); model_accuracy (model)
+   * - DR-41
+     - three-sigma rows and a yield at tt alone could not show the margin, and R_T's contact share would fool every run
+     - medium
+     - ``make yield`` (weavosc/yieldrun.py) trims fresh seeds (from 1001) by the production procedure: 100 at tt, each at 105 C, 1.32 V and -20 C, 1.08 V, and 40 each at ss and ff with mismatch at their worst points; R_T's contact share is not used
+     - doc/yield.md and the datasheet's yield table
    * - case 1
      - production trim refuses good dice whose 8 MHz point falls in a wide carry step
      - medium
