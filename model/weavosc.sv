@@ -19,23 +19,23 @@
 module weavosc #(
     parameter real I_CH    = 3.98134e-06,  // charging current, each leg (A)
     parameter real I_TH    = 3.98124e-06,  // threshold current (A)
-    parameter real R_FIX   = 39146.7,    // R_T at code 127 (ohm)
-    parameter real R_SEG0  = 195.9,      // segment k, in R_T while TRIM[k] = 0 (ohm)
-    parameter real R_SEG1  = 405.1,
-    parameter real R_SEG2  = 825.2,
-    parameter real R_SEG3  = 1665.7,
-    parameter real R_SEG4  = 3341.2,
-    parameter real R_SEG5  = 6690.7,
-    parameter real R_SEG6  = 13407.6,
-    parameter real VTH_LO  = 0.15585,    // table points of C_EFF and T_D (V)
-    parameter real VTH_MID = 0.20810,
-    parameter real VTH_HI  = 0.26148,
-    parameter real C_LO    = 1.06006e-12, // C_EFF at the points (F)
-    parameter real C_MID   = 1.05127e-12,
-    parameter real C_HI    = 1.04598e-12,
-    parameter real TD_LO   = 9.047e-09,    // T_D at the points (s)
-    parameter real TD_MID  = 9.1496e-09,
-    parameter real TD_HI   = 9.2449e-09,
+    parameter real R_FIX   = 38345.4,    // R_T at code 127 (ohm)
+    parameter real R_SEG0  = 225.3,      // segment k, in R_T while TRIM[k] = 0 (ohm)
+    parameter real R_SEG1  = 465.4,
+    parameter real R_SEG2  = 946.2,
+    parameter real R_SEG3  = 1906.0,
+    parameter real R_SEG4  = 3821.9,
+    parameter real R_SEG5  = 7651.7,
+    parameter real R_SEG6  = 15329.0,
+    parameter real VTH_LO  = 0.15266,    // table points of C_EFF and T_D (V)
+    parameter real VTH_MID = 0.21245,
+    parameter real VTH_HI  = 0.27347,
+    parameter real C_LO    = 1.0619e-12, // C_EFF at the points (F)
+    parameter real C_MID   = 1.05177e-12,
+    parameter real C_HI    = 1.04566e-12,
+    parameter real TD_LO   = 9.354e-09,    // T_D at the points (s)
+    parameter real TD_MID  = 7.8428e-09,
+    parameter real TD_HI   = 7.486e-09,
     parameter real VDD_ON  = 0.9,        // supply below which CLK stops (V)
     parameter real T_START = 1.23e-06    // EN's rise to the first CLK edge (s)
 ) (
