@@ -7,7 +7,7 @@
 // the loaded node's capacitance and the decision delay both move with the
 // threshold. Parameters are one operating point (process, supply, temperature),
 // from the block runs of the model bench; the defaults are the typical corner
-// (`signoff sim signoff/weavosc.toml model --corner tt`, every cell extracted, release 0.5).
+// (`signoff sim signoff/weavosc.toml model --corner tt`, every cell extracted, release 0.6).
 // CLK stops low below VDD_ON; a new code takes effect at the next half period.
 // EN (release 0.5): a CLK rise that sees EN low, with EN still low at the fall,
 // ends the clock at that fall, so CLK stops low at the first fall after EN falls
