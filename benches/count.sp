@@ -1,10 +1,10 @@
-weavosc count: the macro from its oscillating state, one 8-period count
+weavosc count: the macro from its oscillating state, one 4-period count
 * start as in steady oscillation (DR-17): CA released at 0 V, CB held by its reset, latch resolved
 * tsettle is what the settle bench measures from this same start; tlate > 0 adds a late count
 * the osc bench runs this deck too (DR-20), with wave = 1 for the plot of make sim
 .include spice/weavosc_wires.spice
 .include benches/trimdrv.spice
-.param code=64 tsettle=0.4u tstop=2.13u tlate=0 wave=0
+.param code=64 tsettle=0.6u tstop=1.7u tlate=0 wave=0
 
 vdd vdd 0 {vdd}
 xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 clk vdd weavosc
@@ -31,13 +31,13 @@ meas tran code avg v(csense) from=0 to=0.2u
 let vhalf = vdd_v/2
 let ts = v(wsense)[0]
 meas tran t_r1 when v(clk)=$&vhalf rise=1 td=$&ts
-meas tran t_r9 when v(clk)=$&vhalf rise=9 td=$&ts
-let freq_mhz = 8/(t_r9 - t_r1)/1e6
-meas tran hi_avg avg v(hi) from=$&t_r1 to=$&t_r9
+meas tran t_r5 when v(clk)=$&vhalf rise=5 td=$&ts
+let freq_mhz = 4/(t_r5 - t_r1)/1e6
+meas tran hi_avg avg v(hi) from=$&t_r1 to=$&t_r5
 let duty_pct = 100*hi_avg
-meas tran i_avg avg i(vdd) from=$&t_r1 to=$&t_r9
+meas tran i_avg avg i(vdd) from=$&t_r1 to=$&t_r5
 let idd_ua = -1e6*i_avg
-meas tran vth_avg avg v(xdut.vth) from=$&t_r1 to=$&t_r9
+meas tran vth_avg avg v(xdut.vth) from=$&t_r1 to=$&t_r5
 let vth_mv = 1e3*vth_avg
 * V_TH's kick at the decision (DR-39): V_TH where CA crosses it, less its average (the DC value,
 * since the comparators couple into the filter only through capacitance), over four decisions

@@ -92,7 +92,7 @@ def test_a_count_that_ends_too_early_runs_again_to_the_full_length(tmp_path, mon
     bench = Bench(tmp_path, "h", "n", io.StringIO())
     assert bench.run(76, True, 27.0, 1.2, f_min_hz=8e6)[0] == pytest.approx(7.9e6)
     stops = [[l for l in d.splitlines() if l.startswith(".param tstop=")] for d in decks]
-    assert stops == [[".param tstop=1.588e-06"], [f".param tstop={count.TSTOP_S:.4g}"]]
+    assert stops == [[".param tstop=1.287e-06"], [f".param tstop={count.TSTOP_S:.4g}"]]  # 0.6 us + 5.5 / 8 MHz
     assert "run again to the full length" in bench.log.getvalue()
 
 

@@ -1,7 +1,7 @@
 """The settle bench (signoff command bench `settle`, design review DR-17).
 
 From exactly the start that the trim runs use (benches/count.sp, weavosc.count,
-on the cells with weavosc_en as its static loads, weavosc.enstatic) it runs the macro long at codes 0, 64 and 127 and compares the eight-period
+on the cells with weavosc_en as its static loads, weavosc.enstatic) it runs the macro long at codes 0, 64 and 127 and compares the four-period
 count after TSETTLE_S with a 16-period count from TLATE_S.
 
 Prints settle_error_pct (the largest |f_count / f_late - 1| in percent over the

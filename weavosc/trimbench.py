@@ -10,8 +10,8 @@ decides the code or refuses the die. The chosen code is then measured at the
 row's supply and temperature. A refusal fails the bench.
 
 Every run is one count of benches/count.sp (weavosc.count: the macro started
-as it oscillates, eight periods counted after the settling that the settle
-bench measures). A count ends after 9.5 periods of a frequency it is known to
+as it oscillates, four periods counted after the settling that the settle
+bench measures). A count ends after 5.5 periods of a frequency it is known to
 exceed: the lowest a count may meet for the first line code, then 0.9 of what
 the counts made so far predict (the trim line, or the chosen code's count for
 the measurement); a count that ends too early is run again to the full

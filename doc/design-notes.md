@@ -1747,3 +1747,20 @@ headroom_x bench (`signoff sim signoff/weavosc.toml headroom_x --corner tt
     -44.9 mV before the switch's drop. Keeping R_T(0) (R_FIX 35.2 kohm) and
     re-centring with larger timing capacitors would hold that, at the cost of
     redrawing the timing cell and the top; not done in this release.
+90. **The steered comparator made every transient dearer; the count is
+    shorter.** One count at tt, code 126 (the osc bench's deck, plain ngspice,
+    the same load on the machine): 15.7 s against 13.1 s on release 0.5's
+    cells (+20%); the osc bench at tt, 61 to 68 s against 41 s, one count
+    of its three stopped on 'timestep too small' at the reference's D2 and
+    ran twice more (weavosc/spice.py's retries). In a whole run of
+    signoff/weavosc.toml on a loaded machine, 128 of the trim bench's 1030
+    runs were retries. So the count shrank: four periods after 0.6 us of
+    settling instead of eight after 0.4 us (a run of 0.6 us plus 5.5 periods
+    of its lower bound, about 1.36 us at 8 MHz, against 1.72 us). The
+    settle bench (`signoff sim signoff/weavosc.toml settle --corner
+    tt,slow,fast -j 3`): eight periods after 0.4 us read 0.003, 0.013 and
+    0.011% (tt, slow, fast; the whole run above); four after 0.4 us, 0.022,
+    0.027 and 0.006% (missed, 0.02%); six after 0.4 us, 0.014, 0.017 and
+    0.004%; four after 0.6 us, 0.0018, 0.0087 and 0.0017%, taken: the start
+    from the oscillating state has a part that settles in about 0.5 us.
+    F_LOWEST_HZ is 5.0 MHz, since slow's code 1 now runs at 5.22 MHz.
