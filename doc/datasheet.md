@@ -237,21 +237,21 @@ counter and `python3 -m weavosc.trim` (weavosc/trim.py):
    would):
 
        code,count,window,ref_hz,overflow,stalled
-       40,29539,4096,1000000,0,0
-       104,36904,4096,1000000,0,0
+       40,29355,4096,1000000,0,0
+       104,37129,4096,1000000,0,0
 
 3. Run `python3 -m weavosc.trim FILE`. It fits the half period, which is
    linear in the code, through the two readings, solves it for 8 MHz and
    prints the codes to count next, the solved code and both its neighbours
-   (here `solved_code = 71.601` and `next = 71 72 73`, exit code 3).
+   (here `solved_code = 71.837` and `next = 71 72 73`, exit code 3).
 4. Count those codes, add the readings to the file and run it again:
 
-       71,32696,4096,1000000,0,0
-       72,32825,4096,1000000,0,0
-       73,32931,4096,1000000,0,0
+       71,32785,4096,1000000,0,0
+       72,32915,4096,1000000,0,0
+       73,33025,4096,1000000,0,0
 
-   It keeps the code nearest 8 MHz and prints `code = 72`, `error_pct =
-   0.17395` and the bound `bound_pct = 0.50305` (exit code 0). Program the
+   It keeps the code nearest 8 MHz and prints `code = 71`, `error_pct =
+   0.05188` and the bound `bound_pct = 0.50305` (exit code 0). Program the
    code into the die's trim store.
 
 The command refuses, with exit code 1, its reason on stderr and no code:
