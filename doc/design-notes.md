@@ -1764,3 +1764,21 @@ headroom_x bench (`signoff sim signoff/weavosc.toml headroom_x --corner tt
     0.004%; four after 0.6 us, 0.0018, 0.0087 and 0.0017%, taken: the start
     from the oscillating state has a part that settles in about 0.5 us.
     F_LOWEST_HZ is 5.0 MHz, since slow's code 1 now runs at 5.22 MHz.
+91. **The yield run refused 6 of 40 ss dies.** `make yield` at commit
+    10f426c (doc/yield.md; 4 runs at once, about 65 minutes): the tt dies all
+    trimmed (105 C, 1.32 V: mean +0.32%, sigma 0.37%, mean + 3 sigma +1.41%;
+    -20 C, 1.08 V: -0.53%, 0.31%, -1.47%), and ff's 40 (its worst point -20 C,
+    1.32 V: -0.46%, 0.25%); at ss (mos_ss_mismatch, wcs passives with
+    mismatch, trimmed at 27 C, 1.2 V) the production procedure refused seeds
+    1004, 1019, 1022, 1024, 1029 and 1040, each with its best verified code
+    0.60 to 0.93% off, all at codes 118 to 127: two dies need more than code
+    127 (the slow corner's code 126 runs 2.0% above 8 MHz, and the untrimmed
+    spread under mismatch is about 1.4%), and near the top of the range the
+    frequency is not linear in the code (the weak second stage's delay grows as
+    V_TH falls: T_D 9.35 ns at 153 mV against 7.84 ns at 212 mV in the model
+    bench at tt), so the two line codes' solution misses by more than one code.
+    Not repaired in this release: the remedies are a wider range at the top
+    (R_FIX lower, with the timing capacitors re-centred) and a third count
+    from the verified codes in the procedure; both reach the locked trim
+    rows and the procedure's tests. The 34 trimmed ss dies: -1.27%, sigma
+    0.25%, the worst -1.90%.
