@@ -166,6 +166,37 @@ figure and three attempts, in `signoff/pending`.
 
 ![frequency after trim against temperature](plots/trimmed_vs_temp.png)
 
+### Accuracy with production margin (release 0.6)
+
+The temperature drift is designed out rather than trimmed: the two
+comparators' tail current is steered to the one whose capacitor charges, and
+the comparators' second stage switches against a current that follows the
+reference up with temperature, so the decision delay falls with temperature
+about as much as the threshold resistor rises (design notes 84 to 89). The
+rows below the characteristics judge, on the CI run's 20 fixed-seed samples
+at tt, the mean and mean +/- 3 sigma of the trimmed error at each of the six
+supply and temperature points (within 0.75% at -20 and 105 C, and 2.5%), and
+each process corner within 1.5%; their figures are in the README's results.
+
+Yield, from `make yield` (doc/yield.md, commit 10f426c; outside CI): fresh
+seeds from 1001, each die trimmed once at 27 C, 1.2 V by the production
+procedure and measured at the set's point; trimmed error from 8 MHz in %.
+
+| set | dies | mean | sigma | least | greatest | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|---|
+| tt, 105 C, 1.32 V | 100 | +0.318 | 0.365 | -0.365 | +1.745 | -0.776 | +1.413 |
+| tt, -20 C, 1.08 V | 100 | -0.527 | 0.313 | -1.570 | +0.011 | -1.466 | +0.412 |
+| ss, wcs passives, 105 C, 1.08 V | 34 of 40 trimmed | -1.267 | 0.249 | -1.896 | -0.841 | -2.015 | -0.519 |
+| ff, bcs passives, -20 C, 1.32 V | 40 | -0.463 | 0.249 | -0.947 | -0.006 | -1.209 | +0.282 |
+
+Every trimmed die holds 3%. At ss the production procedure refused 6 of
+the 40 dies (their best verified code 0.60 to 0.93% from 8 MHz, at codes 118
+to 127): the slow process needs codes near the top of the range, where two
+of them run out of range and the frequency is not linear in the code (design
+note 91). This is a yield loss at the slow process, not an accuracy error:
+a refused die gets no code.
+
+
 ## Frequency against code and supply
 
 The frequency against trim code at each corner, and against supply at the
