@@ -58,6 +58,7 @@ def test_a_re_armed_loss_and_its_held_start():
     assert f["rearm_deviation"] == pytest.approx(0.0, abs=1e-6)
     assert f["hold_v"] == pytest.approx(1.0)
     assert f["first_edge_us"] == pytest.approx(1.0, abs=1e-3)
+    assert f["early_restart"] == 0.0
     assert f["min_pulse_pct"] == pytest.approx(50, abs=0.2)
     assert f["period_ns"] == pytest.approx(125, abs=0.1)
 
@@ -68,6 +69,7 @@ def test_a_dip_not_re_armed_restarts_early_with_a_runt():
     assert f["rearmed"] == 0.0
     assert f["t_v"] == pytest.approx(1.0) and f["done_v"] == pytest.approx(1.0)
     assert f["first_edge_us"] == pytest.approx(-0.4, abs=1e-3)
+    assert f["early_restart"] == 1.0
     assert f["min_pulse_pct"] == pytest.approx(24, abs=0.2)
 
 

@@ -17,6 +17,7 @@ begins; t_up, its return begins; t_back, the supply is back at VDD.
   T and DONE at most 0.1; rearm_deviation, the largest of T, DONE and 1 - HOLD;
 - first_edge_us: from t_back to the first edge after t_up (negative when the
   clock runs again before the supply is back, which a held start cannot do);
+  early_restart: 1 when it does so, else 0;
 - settle5_error_pct: the largest error of a period that starts 5 us or more
   after t_back, against the reference period (the same state, settled; so the
   run need only reach 5 us and two periods); freq_mhz, those periods' mean.
@@ -93,6 +94,9 @@ def figures(d, t_dip, t_up, t_back, v_det=None, first_edge=False, settle=False):
         if not len(after):
             raise BrownoutError("no CLK edge after the supply's return")
         out["first_edge_us"] = 1e6 * (after[0] - t_back)
+        # signoff takes a command bench's figure as printed, so a negative first
+        # edge would meet its max: the early restart has its own 0/1 figure
+        out["early_restart"] = float(after[0] < t_back)
     if settle:
         late_rises = rises[rises > t_back]
         late = late_rises[:-1] >= t_back + SETTLE_FROM_S

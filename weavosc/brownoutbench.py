@@ -30,7 +30,7 @@ Figures: per dip (DIP as in DIPS) min_pulse_pct_DIP, and t_v_DIP, done_v_DIP,
 hold_v_DIP, rearmed_DIP below V_det; fast_min_pulse_pct_DIP and
 fast_rearmed_DIP for the printed set; not_rearmed (the count of dips below V_det
 not re-armed), min_pulse_pct (every dip, the worst's start included),
-worst_dip, first_edge_us (the worst's start), settle5_error_pct (the dips above
+worst_dip, first_edge_us and early_restart (the worst's start), settle5_error_pct (the dips above
 V_det); fast_not_rearmed and fast_min_pulse_pct; v_det_v.
 """
 
@@ -131,6 +131,7 @@ def report(main_set, fast_set, worst):
                 pulses.append(worst["min_pulse_pct"])
             print(f"worst_dip = {[n for n, *_ in DIPS].index(worst['name'])}")
             print(f"first_edge_us = {worst['first_edge_us']:.10g}")
+            print(f"early_restart = {worst['early_restart']:.10g}")
         if not pulses:
             raise brownout.BrownoutError("no dip held a whole CLK pulse")
         print(f"{tag}min_pulse_pct = {min(pulses):.10g}")
