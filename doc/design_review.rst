@@ -167,6 +167,21 @@ README's results table, which names its run, and in ``signoff/pending``.
      - medium
      - the re-baseline first: one count at tt, code 64, cost 9.09 s with all six cells extracted against 7.62 s in release 0.3; the counts made cheaper (the trim pins as their drivers' measured output resistance and capacitance where the code is static; each count after the first ends after nine periods of a bound the trim bench knows) (design notes 69)
      - the trim bench at every corner side by side with release 0.3's (13.1 against 18.6 core-minutes); the whole CI run against release 0.3's in the cost table of the design notes
+   * - DR-30
+     - a stop cancelled just after it begins gives a runt
+     - high
+     - planned: a stop, once HOLD has risen, completes (HOLD released only through an emptied timer); weavosc_en's redesign is not built in this release (signoff/pending, weavosc_en_rearm)
+     - enreturn: EN's return swept from 0 to 5 ns by 0.25 ns after the fall that follows a sampled stop, at every corner, each step judged by HOLD, T and DONE 100 ns after the return, the worst step run through its start (rows enreturn_not_rearmed, enreturn_step_pulse, enreturn_start_pulse, enreturn_first_edge, enable_settle_5us); on release 0.5's weavosc_en with the steered comparator the runt is 2.3 to 3.2% of the period, on signoff/pending
+   * - DR-31
+     - with EN tied to VDD a supply dip or short loss restarts the clock with runts
+     - high
+     - planned: the start hold re-armed whenever the supply or the bias is lost, with EN high or low; not built in this release (signoff/pending, weavosc_en_rearm)
+     - brownout: EN on VDD, dips to V_det - 20 mV, 0.7 V and 0.4 V for 2 us and to 0 V for 0.1, 1 and 5 us at every corner, judged by state where the return passes V_det, the worst through its start (rows brownout_not_rearmed, brownout_pulse, brownout_first_edge, brownout_early_restart; stretch rows with a 0.1 us return); on signoff/pending
+   * - DR-32
+     - the first edge after EN's rise depended on how long the macro was off
+     - medium
+     - planned with DR-30's hold; not built in this release
+     - enoff: starts after 2 and 10 us off and after EN toggling from the off state, at every corner (rows enoff_first_edge, enoff_start_pulse, enoff_stop_pulse); enable's start after 1 us off (enable_first_edge): 2.058 us at slow after 2 us off, on signoff/pending
    * - DR-33
      - the MIM top plates lay open under TopMetal2, which the LEF left free
      - medium
@@ -187,6 +202,11 @@ README's results table, which names its run, and in ``signoff/pending``.
      - low
      - ANTENNAGATEAREA on each input pin: the poly over active its net reaches in the drawn macro, followed from the pin's label through the metals and vias of the top and its leaves (layout/weavosc_lef.py), checked by hand on TRIM0 and EN against the netlists
      - the LEF text; signoff/weavosc_top.toml's lef check reads the LEF
+   * - DR-37
+     - the new sweeps would break the CI cost bound
+     - high
+     - each sweep step and dip judged by state in a short run that continues from one saved oscillating state (weavosc/segments.py); only each corner's worst case runs through its start; the count shortened to four periods after 0.6 us, since the steered comparator made every transient about 20% dearer (design notes 90); the benches' cost in the design notes' cost table
+     - the cost table in the design notes; .ci/run's core-minutes against release 0.3's side by side
    * - DR-38
      - the bank's idle charging leg could not pay for a faster comparator, and DR-2's headroom was judged at its worst crossing only outside CI
      - high
@@ -197,6 +217,11 @@ README's results table, which names its run, and in ``signoff/pending``.
      - medium
      - C_F stays 2 pF; the kick printed as V_TH where CA crosses it less its average, at every corner, and held by a row at release 0.5's size a corner: the steered comparator kicks less (the idle pair carries no current)
      - rows vth_kick_tt, vth_kick_slow, vth_kick_fast (osc); model_accuracy (model)
+   * - DR-40
+     - the brown-out bench could not reach the dips that a re-arm leaves uncovered
+     - high
+     - the dips at V_det - 20 mV and V_det + 20 mV at each corner, beside 0.7 V, 0.4 V and 0 V; V_det is a placeholder per corner until the re-arm is built and its trip level measured
+     - brownout (rows brownout_not_rearmed, brownout_pulse, brownout_settle_5us at V_det + 20 mV); on signoff/pending
    * - DR-41
      - three-sigma rows and a yield at tt alone could not show the margin, and R_T's contact share would fool every run
      - medium

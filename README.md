@@ -12,7 +12,23 @@ static CMOS SR latch close the loop. A 7-bit binary trim code on pins sets the
 threshold resistor (higher code, higher frequency; code 64 at reset). All
 circuits are hand-written ngspice netlists on sg13_lv MOS, rppd and cap_cmim.
 
-Status: release 0.5. The macro gains a power-down input EN: EN low stops
+Status: release 0.6, in part. The temperature drift is designed out: the
+two comparators' tail units are steered by their drains to the comparator
+whose capacitor charges (6 uA there, none in the idle one, 2 uA less in
+all), and the comparators' second stage switches against a current that
+rises with temperature, so the decision delay falls with temperature about
+as much as R_T rises; the trim range is widened (R_LSB 240 ohm) and own rows
+judge the 20 samples' trimmed error at three sigma, their mean at -20 and
+105 C, the corners against 1.5%, the supply current at tt against 35 uA and
+V_TH's kick at each corner; `make yield` (doc/yield.md) trims fresh seeds
+outside CI. The reference clamps IREFC while off, the LEF obstructs
+TopMetal2 over the MIM capacitors and gives the input pins their gate area,
+and DR-2's headroom at its worst crossing is judged in CI (headroom_x,
+unmet, on `signoff/pending`). The enable bench sweeps EN's return after a
+sampled stop and starts from other off states, and a brown-out bench dips
+the supply with EN tied to VDD; weavosc_en's re-arm that these judge is not
+built yet, so their rows stand on `signoff/pending`. Release 0.5: the macro
+gains a power-down input EN: EN low stops
 the clock low at the end of a period, timed to CLK, and then turns every bias
 off (the off current is a few nA at tt); EN high starts it again with no
 runt pulse, holding the clock low until the reference is up. A seventh leaf
@@ -242,7 +258,8 @@ lef` writes the macro's LEF abstract to build/lef/weavosc.lef and `make wires`
 the wire loads to build/wires/ (the top's configuration checks the committed
 `spice/weavosc_wires.spice` against it; after a layout change refresh it with
 `python3 -m weavosc.wireloads spice/weavosc_wires.spice`). Outside
-CI: `make crossings` (the crossing corners, doc/crossings.md), `make plots`
+CI: `make yield` (fresh fixed seeds trimmed by the production procedure,
+doc/yield.md), `make crossings` (the crossing corners, doc/crossings.md), `make plots`
 (the committed plots, each naming its run), `make model-records` (the model at
 every code and over the supply, doc/model_records.md), `make logic` and `make
 lint` (the control logic's benches), `make flow` and `make flow-plot` (the
