@@ -1782,3 +1782,72 @@ headroom_x bench (`signoff sim signoff/weavosc.toml headroom_x --corner tt
     from the verified codes in the procedure; both reach the locked trim
     rows and the procedure's tests. The 34 trimmed ss dies: -1.27%, sigma
     0.25%, the worst -1.90%.
+
+### What failed on the way: cells, LEF and benches
+
+92. **The steered comparator's redraw (a helper).** `signoff run
+    signoff/weavosc_comp.toml`: DRC M3.b at (7.955, 7.96), TAIL's trunk on
+    the switches' shared strip 0.36 um from Y's, via pads 0.06 um apart;
+    fixed by moving TAIL's trunk 0.7 um left. RST's and OB's gate tracks ran
+    beside VBP's across the VDD row (RST to VBP 1.6 fF, OB to VBP 1.21 fF);
+    reordered (VBP, RSTO, then RST and OB): 0.52, 0.72 and 0.69 fF, OB 4.97
+    to 4.44 fF. That reorder left the VDD rail 0.005 um over the risers' via
+    pads (M1.b, the rail placed from a track no longer the top one) and RST's
+    NMOS-row track a lone via pad of 0.116 um^2 (M2.d); both fixed. Extracted
+    delay (comp_alone with main's deck): 10.01, 9.62, 12.25 ns at tt, slow,
+    fast against 8.91, 8.51, 11.08 on the schematic; removing each net's
+    wiring from the extraction in turn showed OB's worth 0.62 to 1.12 ns,
+    X's 0.65 to 0.95 ns. The cell is 24.50 x 24.20 um, the macro 177.59 um
+    wide. The same helper work on the dropped 48u cell (note 87) first read
+    16.67, 15.58, 23.13 ns: X's track beside Y's (1.93 fF) and the tail's
+    six inner strips; reordering the pair's tracks X, TAIL, Y and moving X's
+    trunk over XM4's drain cut X's coupling to Y from 1.93 to 0.40 fF.
+93. **The top's TA and TB.** RSTA and RSTB each run on their own Metal3
+    track above the latch from one comparator's RST to the other's RSTO
+    (1.22 fF between them); TA and TB cross in the 3 um gap between the
+    comparators 1.1 um above VTH's link (0.14 fF each to VTH). The
+    comparators' D1 and D2 keep their names in the leaf's extraction (text
+    labels) but not in the top's flat one, where they are net_ names; the
+    wire loads are unaffected (couplings to a leaf's inner nets go to VSS).
+    Decks that load the top's wiring (compdelay, headroom_x, model_ramp) had
+    to gain TA and TB: the first whole run errored on all three ("Too few
+    parameters for subcircuit type weavosc_loads"); a test of the decks'
+    load lines (tests/test_wireloads.py) caught headroom_x.
+94. **IREFC's clamp and the LEF (a helper).** The clamp's layout change broke
+    tests/faults/ref_startup_switches_left_out.patch's context; regenerated,
+    and with it applied the reference core is still clean in DRC and LVS. The
+    off current at fast rose from 297.6 to 298.6 nA (the sink XMO2 now has
+    the whole supply across it). The first TopMetal2 obstruction covered the
+    MIM layer only and left 6.3 um of the V_TH filter's TopMetal1 lead open;
+    the obstruction is now each MIM with its top plate's TopMetal1, grown by
+    3 um. headroom_x's first run stopped on an ngspice `.save` that also
+    limits the later `op`'s vectors; its V_TH, slope and bias were checked
+    against compdelay at the crossing in three rounds (the bank's input leg
+    for VBP, the drawn rtrim with its filter, the top's wire loads) until
+    t_d agreed within 0.002 ns. It showed that compdelay's fixed 3.5 V/us
+    hides the crossing's own ramp, 7.1 V/us, where each ns of t_d costs 7.1
+    mV: release 0.4's 17.1 mV was -2.58 mV at that ramp.
+95. **The enable and brown-out benches (a helper).** An edge counter that
+    integrated |dCLK/dt| ended starts after 3, 4 or 6 edges (trapezoidal
+    ringing on its capacitor's current); runs now end a set time after the
+    first CLK rise. EN toggling while running never stopped the clock (each
+    58.5 ns low pulse is shorter than half a period), so the toggling case
+    starts from the off state, as DR-32 meant. A worst step re-run from the
+    shared state stopped on 'timestep too small' and its retry fell on the
+    other side of the race: the worst step now continues from its own end
+    state. A runt that straddled EN's return was missed when pulses were
+    counted from the return; every pulse that ends after EN's fall counts.
+    21 steps in one ngspice with alterparam and reset took 25.9 s against
+    1.24 s a step (reset rebuilds the netlist): each step is its own run,
+    continued from one saved state (weavosc/segments.py; a count split at
+    1.0 us matched the unbroken run within 17 ps a rise over 1.4 us). With
+    en_wired_to_bias the start pulse from 1 us off missed 40% by only 0.004
+    points at tt, so the fault is now aimed at enable_stop_periods (3.6 to
+    7.8 periods against 2).
+96. **A negative first edge met its row.** The brown-out bench printed the
+    worst dip's first edge from the supply's return, negative when the clock
+    runs again before the supply is back, expecting the row's max to fail
+    it; signoff takes a command bench's figure as printed, so -0.77 us met
+    the 2 us max (a scratch configuration with a command printing -0.7 and a
+    max of 2: `signoff run`, PASS). The early restart is now its own 0/1
+    figure and row (brownout_early_restart).
