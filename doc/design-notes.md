@@ -1851,3 +1851,19 @@ headroom_x bench (`signoff sim signoff/weavosc.toml headroom_x --corner tt
     the 2 us max (a scratch configuration with a command printing -0.7 and a
     max of 2: `signoff run`, PASS). The early restart is now its own 0/1
     figure and row (brownout_early_restart).
+97. **static_en_count missed with the steered comparator.** The row bounds
+    the trim's static model of weavosc_en (benches/en_static.spice) against
+    the whole cell at one count of the counter, 30 ppm. Release 0.5: 12, 19
+    and 4 ppm. Now, `signoff sim signoff/weavosc.toml enstatic --corner
+    tt,slow,fast -j 3`: with the eight-period count after 0.4 us (the first
+    whole run, in a worktree at commit d287eaf, before note 90) 153 ppm at tt (the whole
+    cell's count retried twice, its largest step scaled to 0.8 ns), 75 ppm
+    at slow, 17 ppm at fast; with the four-period count after 0.6 us (the
+    clean-clone run of 63eb4d8) 4, 33 and 30 ppm; with a sixteen-period count
+    after 0.6 us on both netlists (a scratch edit of weavosc/enstatic.py, not
+    kept) 110 ppm at tt (two retries), 98 at slow (none), 90 at fast. The
+    signs differ by corner and window: the steered comparator's counts
+    scatter with the time steps by about 0.01% between two netlists that
+    step differently, as much as the bound. Left on signoff/pending with
+    these three attempts; the static model stands for the trim (its error
+    is within the scatter, a hundredth of the trim's 0.5% bound).
