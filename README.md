@@ -292,7 +292,7 @@ datasheet's table and plots from a signoff run folder).
 | `model/` | the real-number model `weavosc.sv`; `weavosc_records.toml` for its records |
 | `rtl/`, `tb/` | the control logic and its SystemVerilog benches; the model's frequency bench |
 | `flow/` | the control logic through the kit's stock OpenROAD flow |
-| `weavosc/` | Python: figure reading, the production trim procedure (`trim.py`), the command benches (trim, settle, model, jitter, logic, flow, rules), the start's figures, the wire-load generator, crossings, records, datasheet tables and plots |
+| `weavosc/` | Python: figure reading, the production trim procedure (`trim.py`), the command benches (trim, settle, model, jitter, logic, flow, rules, enable, brownout, headroom_x), runs continued from a saved state (`segments.py`), the start's and the dips' figures, the yield run (`yieldrun.py`), the wire-load generator, crossings, records, datasheet tables and plots |
 | `signoff/` | `weavosc.toml` (benches, own rows, faults), one analog configuration per drawn cell and `weavosc_top.toml` for the top, the locked `weavosc.limits.toml`, `pending` |
 | `crossings/` | the crossing corners' configuration (outside CI) |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted faults |
