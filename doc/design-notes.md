@@ -1783,6 +1783,82 @@ headroom_x bench (`signoff sim signoff/weavosc.toml headroom_x --corner tt
     rows and the procedure's tests. The 34 trimmed ss dies: -1.27%, sigma
     0.25%, the worst -1.90%.
 
+### Simulation cost (release 0.6)
+
+Measured side by side on this session's machine (8 cores), the same command
+in two clean clones with an empty HOME, one after the other: `bash .ci/run`
+of commit c451e06 (this release) and of commit e219b12 (release 0.3). A
+helper's simulations (at most two at once) ran beside both; the machine was
+not quiet, so both figures carry that load.
+
+| | release 0.3, e219b12 | release 0.6, c451e06 |
+|---|---|---|
+| make test, wall | 1754 s | 1746 s |
+| make test, CPU (GNU time) | 166.5 core-minutes | 161.6 core-minutes |
+| the `signoff run`s, CPU | 166.3 core-minutes | 160.9 core-minutes |
+
+The ratio is 0.97 (make test). The first clean-clone run of this release
+(commit 63eb4d8, the same design and benches) failed on static_en_count,
+then not on pending (note 97), and cost 162.5 core-minutes in make test. Each bench's span by
+`python3 -m weavosc.cost` of both runs' build/signoff folders (each run's
+first to last file time, overlapping runs counted in full):
+
+| configuration | bench | runs (0.6) | release 0.3, e219b12 | release 0.6, c451e06 |
+|---|---|---|---|---|
+| weavosc | trim | 138 | 168.7 | 119.4 |
+| weavosc | startup | 6 | 9.3 | 14.3 |
+| weavosc | osc | 29 | 9.9 | 7.6 |
+| weavosc | codestep | 6 | 4.0 | 5.7 |
+| weavosc | brownout | 3 | - | 5.6 |
+| weavosc | settle | 3 | 7.4 | 5.0 |
+| weavosc | enreturn | 3 | - | 3.9 |
+| weavosc | model | 3 | 3.2 | 3.8 |
+| weavosc | lockup_mid | 3 | 2.5 | 3.7 |
+| weavosc | enoff | 3 | - | 3.5 |
+| weavosc | lockup | 3 | 2.6 | 3.2 |
+| weavosc | offcur | 3 | - | 2.7 |
+| weavosc | lockup_en | 3 | - | 2.7 |
+| weavosc | compdelay | 9 | 2.1 | 2.4 |
+| weavosc | fault ref_startup_switches_left_out | 1 | - | 2.2 |
+| weavosc | flow | 1 | 1.8 | 1.8 |
+| weavosc | fault timing_cap_small | 1 | 0.7 | 1.8 |
+| weavosc | enable | 3 | - | 1.5 |
+| weavosc | enstatic | 3 | - | 1.1 |
+| weavosc | fault ref_m5_full_size | 1 | 0.3 | 1.1 |
+| weavosc | startstate | 3 | 0.6 | 0.9 |
+| weavosc | fault en_wired_to_bias | 1 | - | 0.7 |
+| weavosc_en | en_alone | 3 | - | 0.5 |
+| weavosc | jitter | 3 | 0.4 | 0.5 |
+| weavosc_top | macro_duty | 1 | - | 0.3 |
+| weavosc | compoffset | 20 | 0.2 | 0.3 |
+| weavosc | fault ctrl_counter_wraps | 1 | 0.2 | 0.2 |
+| weavosc_mirror | mirror_alone | 20 | 0.0 | 0.2 |
+| weavosc | logic | 1 | 0.3 | 0.2 |
+| weavosc_rtrim | trimstep | 3 | 0.0 | 0.1 |
+| weavosc | headroom_x | 1 | - | 0.1 |
+| weavosc_latch | latch_alone | 3 | - | 0.1 |
+| weavosc | fault rtrim_drops_tie | 1 | 0.1 | 0.1 |
+| weavosc_comp | comp_alone | 3 | - | 0.1 |
+| weavosc_timing | fault timing_reset_crossed | 1 | - | 0.1 |
+| weavosc | lockup_latch | 3 | 0.2 | 0.1 |
+| weavosc | fault trim_drops_override | 1 | 0.0 | 0.0 |
+| weavosc_timing | timing_alone | 3 | - | 0.0 |
+| weavosc | mirror | 3 | 0.0 | 0.0 |
+| weavosc | refout | 3 | 0.0 | 0.0 |
+| weavosc | loopgain | 3 | 0.0 | 0.0 |
+| weavosc | trimstep | 3 | 0.0 | 0.0 |
+| weavosc_ref_core | refcore | 3 | 0.0 | 0.0 |
+| weavosc | rules | 1 | 0.0 | 0.0 |
+| all | | | 214.5 | 197.5 |
+
+New in this release: enoff (3.5), enreturn (3.9), brownout (5.6) and
+headroom_x (0.1) beside the enable bench, now 1.5 against release 0.5's 5.0,
+and the en_wired_to_bias fault's reruns (0.7 against 6.2). The trim bench
+rose from release 0.5's 103.4 to 119.4: every transient of the macro costs
+about 20% more with the steered comparator and a tenth of the trim runs are
+repeated after 'timestep too small' (design note 90), against the count's
+shortening by about a fifth.
+
 ### What failed on the way: cells, LEF and benches
 
 92. **The steered comparator's redraw (a helper).** `signoff run
