@@ -249,6 +249,21 @@ EN low powers the macro down; EN high runs it. EN is asynchronous to CLK:
 - EN held low through a supply ramp keeps the macro off; EN pulses of 50 ns,
   low while running or high while off, leave it running or off.
 
+Not yet runt-free in this release (the re-arm is planned, on
+`signoff/pending`; figures from the CI run named above the characteristics):
+
+- a stop cancelled just after it begins: EN low across a CLK rise and back
+  high 0 to 5 ns after the next fall gives a CLK low pulse of 2.3 to 3.2% of
+  the period at some return times, at every corner (the enreturn sweep,
+  0.25 ns steps); keep EN low for at least one period once it falls;
+- a supply dip or a short loss with EN tied to VDD: the start hold is not
+  re-armed, so the clock restarts as the supply returns, with pulses down to
+  21.6% of the period (the brownout bench: dips to 0.4 V and 0.7 V for 2 us,
+  losses of 0.1 to 5 us); a system that needs a clean clock after a
+  brown-out should drive EN low through it;
+- the first edge after EN's rise is within 2 us from a stop, but 2.06 us at
+  slow after 2 us off.
+
 The plot shows EN, CLK and V_TH at tt, code 64, through a stop and then a
 start 1 us after the stop began (the enable bench's start run, `enable` at tt in the run named
 above the characteristics).
