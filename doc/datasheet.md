@@ -260,7 +260,9 @@ Not yet runt-free in this release (the re-arm is planned, on
   re-armed, so the clock restarts as the supply returns, with pulses down to
   21.6% of the period (the brownout bench: dips to 0.4 V and 0.7 V for 2 us,
   losses of 0.1 to 5 us); a system that needs a clean clock after a
-  brown-out should drive EN low through it;
+  brown-out can hold EN low until the supply is back and then raise it (the
+  start from EN's rise after a supply ramp with EN held low is runt-free, the
+  offcur bench's rows; a dip with EN low was not run);
 - the first edge after EN's rise is within 2 us from a stop, but 2.06 us at
   slow after 2 us off.
 
