@@ -1,10 +1,13 @@
-"""The trim line: the half period is linear in the code.
+"""The trim line: a straight line through two counts.
 
     t_half(code) = C_eff * R_T(code) * I_TH / I_CH + t_d,
     R_T(code)    = R_FIX + (127 - code) * R_LSB,
 
-so two frequency counts at two codes fix the line, and the code for 8 MHz is
-where the line meets t_half = 1 / (2 * 8 MHz) (architecture, Principle; DR-11).
+so the half period is close to linear in the code; it bends away from a line
+toward the ends of the range and at skewed processes. The procedure uses the
+straight line through two frequency counts at two codes, and the code for
+8 MHz is where that line meets t_half = 1 / (2 * 8 MHz) (architecture,
+Principle; DR-11).
 """
 
 from . import CODE_MAX, CODE_MIN, F_TARGET_HZ

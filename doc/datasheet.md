@@ -35,7 +35,8 @@ timing capacitor with its node's loading; T_D is the comparator, latch and
 reset delay. The reference is a wide-swing cascode beta multiplier (K = 4)
 with a start-up circuit that is off at the operating point. The trim code
 bypasses binary segments of R_T: R_T(code) = R_FIX + (127 - code) * R_LSB, so
-the half period is linear in the code and two counts fix the trim.
+the half period is close to linear in the code, and two counts place the trim
+within a few codes.
 
 ```
  VDD ──┬──────────────┬────────────────────────────────────────────┐
@@ -189,12 +190,20 @@ procedure and measured at the set's point; trimmed error from 8 MHz in %.
 | ss, wcs passives, 105 C, 1.08 V | 34 of 40 trimmed | -1.267 | 0.249 | -1.896 | -0.841 | -2.015 | -0.519 |
 | ff, bcs passives, -20 C, 1.32 V | 40 | -0.463 | 0.249 | -0.947 | -0.006 | -1.209 | +0.282 |
 
-Every trimmed die holds 3%. At ss the production procedure refused 6 of
-the 40 dies (their best verified code 0.60 to 0.93% from 8 MHz, at codes 118
-to 127): the slow process needs codes near the top of the range, where two
-of them run out of range and the frequency is not linear in the code (design
-note 91). This is a yield loss at the slow process, not an accuracy error:
-a refused die gets no code.
+Every trimmed die holds 3%. The half period bends away from the straight
+line of the production trim toward the ends of the code range and at skewed
+processes, so the three verified codes can all miss the procedure's bound
+while another code in range meets it; such a die is refused. This failed at
+the sf process (slow NMOS, fast PMOS), 27 C and 1.2 V, on the whole extracted
+macro: the three codes around the line's solution all ran fast beyond the
+bound, a lower code was within it, and the die was refused. sf is not a
+corner of the specification and the bound is the procedure's own, so no row
+is missed there. The same bend causes the ss refusals of the table: the
+procedure refused 6 of the 40 dies, their lines solved to codes 119 to 126,
+and each best verified code ran slow, 0.60 to 0.93% from 8 MHz (doc/yield.md,
+commit 10f426c; design note 91); one die's best was code 127 itself, the top
+of the range. This is a yield loss, not an accuracy error: a refused die
+gets no code.
 
 
 ## Frequency against code and supply
@@ -289,8 +298,8 @@ counter and `python3 -m weavosc.trim` (weavosc/trim.py):
        40,29355,4096,1000000,0,0
        104,37129,4096,1000000,0,0
 
-3. Run `python3 -m weavosc.trim FILE`. It fits the half period, which is
-   linear in the code, through the two readings, solves it for 8 MHz and
+3. Run `python3 -m weavosc.trim FILE`. It fits a straight line to the half
+   period through the two readings, solves it for 8 MHz and
    prints the codes to count next, the solved code and both its neighbours
    (here `solved_code = 71.837` and `next = 71 72 73`, exit code 3).
 4. Count those codes, add the readings to the file and run it again:
@@ -356,9 +365,13 @@ logic is placed and routed alone through the kit's OpenROAD flow
   rise) before relying on the clock's frequency.
 - **Trim pins.** Drive TRIM0..TRIM6 from static logic (fuses or a trim
   register) at the core supply. A code changed while the clock runs takes
-  effect within 2 us to 1% (the code-change row above). The code-change
-  bench judges whole periods from 2 us after the change; what CLK does in the
-  first 2 us is not judged.
+  effect within 2 us to 1% (the code-change row above). The code-change bench
+  judges whole periods from 2 us after the change. The period in which the
+  code changes can hold one CLK pulse shorter than 45% of the period, below
+  the CLK pin's 45 to 55%: the half period in progress ends against the new
+  threshold. This was seen on the whole extracted macro at tt, slow and fast,
+  with the code changed from 64 to 0 and from 64 to 127. Change the code only
+  while nothing that needs whole pulses runs on CLK.
 - **Reset code.** Code 64 runs about 3% slow at typical (the untrimmed row
   above).
 - **Load.** CLK drives up to 50 fF; buffer it close to the macro for a larger
